@@ -1,0 +1,169 @@
+Blocks and ports
+================
+
+padtempadc is built from leaf cells drawn in xschem (``xschem/CELL.sch``) and
+hand-written SPICE levels above them (``spice/``). ``make netlists`` writes each
+leaf cell to ``build/xschem/CELL.spice`` as a subcircuit whose ports come in the
+order of the pin instances in the schematic, which is the order given in the
+tables below. Every cell ends its port list with ``VDD VSS`` (``VSS`` alone where
+the cell has no supply). ``VSS`` is the substrate.
+
+Signal conventions
+------------------
+
+Every digital control line swings rail to rail. A line named ``NAMEb`` is the
+complement of ``NAME``. While ``pd`` is high, phase_gen holds every phase line,
+bus line and ``rst`` low (their complements high), so every phase, bus, chopper
+and reset switch is open. The ``sel`` lines keep their last value, which only
+chooses the bus of each unit.
+
+The differential states are ``x1 = v(x1p) - v(x1n)`` and ``x2 = v(x2p) - v(x2n)``.
+
+* In a cycle with ``bs = 0``, x1 rises by ``2·12·Cu/Cint·ΔVEB``.
+* In a cycle with ``bs = 1``, x1 falls by ``2·Cu/Cint·VEB2``.
+* Each cycle x2 rises by ``C2s/C2i`` times the x1 that int2 sampled in phi1.
+* The comparator sets ``bs = 1`` when ``x2 + k·x1 > 0`` at the rising edge of
+  ``phic``.
+
+With ``Cint = 5·Cu``, ``C2s/C2i = 0.5`` and ``k = 2``, a behavioural run of the
+loop over μ from 0.43 to 0.56 keeps the peak of x1 near 0.40 V and of x2 near
+0.26 V (differential), and the code within 0.67 LSB of ``2048·μ``.
+
+Phases
+------
+
+phase_gen derives every phase from ``clk`` (32.768 kHz). ``phi1`` follows clk
+high and ``phi2`` follows clk low, with non-overlap gaps. The delayed copies
+``phi1d`` and ``phi2d`` rise and fall after ``phi1`` and ``phi2``, so the
+top-plate switches always open before the bottom-plate (bus) switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - High while
+     - Drives
+   * - ``phi1``
+     - first phase, top plates
+     - int1 top plates to vcm, int2 sampling top plates, CMFB sampling
+   * - ``phi1d``
+     - first phase, delayed
+     - int2 sampling bottom plates (to x1)
+   * - ``phi2``
+     - second phase, top plates
+     - int1 and int2 top plates to the summing nodes, CMFB transfer
+   * - ``phi2d``
+     - second phase, delayed
+     - int2 bottom plates (to vcm)
+   * - ``dsamp``
+     - ``phi1d or (phi2d and bs)``
+     - ΔVEB buses in their sampling position (P bus on e2, N bus on e1)
+   * - ``dmove``
+     - ``phi2d and not bs``
+     - ΔVEB buses moved (P bus on e1, N bus on e2)
+   * - ``vsamp``
+     - ``phi1d or (phi2d and not bs)``
+     - VEB2 buses in their sampling position (P bus on VSS, N bus on e2)
+   * - ``vmove``
+     - ``phi2d and bs``
+     - VEB2 buses moved (P bus on e2, N bus on VSS)
+   * - ``phic``
+     - from the gap after ``phi1d`` falls until the next rising edge of clk
+     - comparator: evaluates on the rising edge, resets while low
+   * - ``sel0`` to ``sel12``
+     - latched ``sel[12:0]`` of the logic
+     - unit k on the VEB2 bus when ``selk`` is high, else on the ΔVEB bus
+   * - ``chop``
+     - latched ``chop``
+     - ota1 input and output swapped when high
+   * - ``rst``
+     - latched ``rst_int``
+     - integration capacitors shorted, CMFB capacitors preset
+
+The logic changes ``sel``, ``chop`` and ``rst_int`` at the rising edge of clk,
+which is also where phi2 ends. phase_gen therefore latches them and updates its
+outputs only after ``phi2d`` has fallen and before ``phi1`` rises, so no unit
+changes its bus while its top plate is still on the summing node.
+
+Leaf cells
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+   * - bias_core
+     - ``pd trim0 trim1 trim2 trim3 imaster VDD VSS``
+   * - bias_dist
+     - ``pd imaster ie1 ie2 iota1 iota2 ivcm VDD VSS``
+   * - pnp_pair
+     - ``e1 e2 VSS``
+   * - vcm_gen
+     - ``pd ivcm vcm VDD VSS``
+   * - comparator
+     - ``phic x1p x1n x2p x2n bs bsb VDD VSS``
+   * - phase_gen
+     - ``clk pd bs bsb sel_in0 … sel_in12 chop_in rst_in phi1 phi1b phi1d phi1db
+       phi2 phi2b phi2d phi2db dsamp dsampb dmove dmoveb vsamp vsampb vmove
+       vmoveb phic sel0 … sel12 selb0 … selb12 chop chopb rst rstb VDD VSS``
+
+The cells of the two integrators (ota1, cmfb1, sw_int1, cap_array1, int2_sc, ota2
+and cmfb2) are reached only through int1 and int2.
+
+Bias currents
+-------------
+
+``imaster`` is sourced by bias_core into a diode in bias_dist. Every other
+reference current is sourced by a PMOS mirror in bias_dist into an NMOS diode of
+the block that uses it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Current at tt, 1.8 V, 35 C
+     - Load
+   * - ``imaster``
+     - 250 nA, with the best trim code
+     - bias_dist input diode
+   * - ``ie1``
+     - 0.25 uA
+     - emitter e1 (0.55 to 0.80 V)
+   * - ``ie2``
+     - 2.0 uA, eight times ``ie1``
+     - emitter e2
+   * - ``iota1``
+     - 250 nA
+     - ota1 bias input
+   * - ``iota2``
+     - 100 nA
+     - ota2 bias input
+   * - ``ivcm``
+     - 100 nA
+     - vcm_gen
+
+SPICE levels
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcircuit
+     - Ports
+   * - int1
+     - ``e1 e2 vcm ibias sel0 … sel12 selb0 … selb12 chop chopb rst rstb phi1
+       phi1b phi2 phi2b dsamp dsampb dmove dmoveb vsamp vsampb vmove vmoveb x1p
+       x1n VDD VSS``
+   * - int2
+     - ``x1p x1n vcm ibias rst rstb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
+       phi2db x2p x2n VDD VSS``
+   * - modulator
+     - ``clk pd e1 e2 vcm iota1 iota2 sel_in0 … sel_in12 chop_in rst_in bs
+       VDD VSS``
+   * - padtempadc_analog
+     - ``clk pd trim0 trim1 trim2 trim3 sel_in0 … sel_in12 chop_in rst_in bs
+       VDD VSS``
+
+Each level instantiates its estimated wire loads from a file of its own
+(``spice/LEVEL_wires.spice``).

@@ -1,0 +1,205 @@
+"""Bias trim search and sensor operating point"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+NOMINAL_NA = 250.0
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 35.0
+CODES = range(16)
+
+# The transient starts with pd high, so its operating point is the powered-down state and not the
+# beta multiplier's zero-current solution. Values are taken twice to show that the bias has settled.
+RELEASE = 1e-6
+STOP = 30e-6
+FINAL = 29.5e-6
+EARLY = 23.5e-6
+SETTLED = 0.002
+
+# Current-source stacks whose VSD margin is reported, as (figure, instance, kit device)
+STACKS = [
+    ("master", "xcore.xmo0", "pfet_01v8"),
+    ("core_mirror", "xcore.xmpa", "pfet_01v8"),
+    ("core_n2", "xcore.xmn2", "nfet_01v8"),
+    ("core_n2_cascode", "xcore.xmc2", "nfet_01v8_lvt"),
+    ("reference_main", "xdist.xmpr", "pfet_01v8_lvt"),
+    ("reference_cascode", "xdist.xmprc", "pfet_01v8_lvt"),
+    ("ie1_main", "xdist.xme1", "pfet_01v8_lvt"),
+    ("ie1_cascode", "xdist.xme1c", "pfet_01v8_lvt"),
+    *[(f"ie2_main_{unit}", f"xdist.xme2_{unit}", "pfet_01v8_lvt") for unit in range(1, 9)],
+    *[(f"ie2_cascode_{unit}", f"xdist.xme2c_{unit}", "pfet_01v8_lvt") for unit in range(1, 9)],
+    ("iota1_main", "xdist.xmo1", "pfet_01v8_lvt"),
+    ("iota1_cascode", "xdist.xmo1c", "pfet_01v8_lvt"),
+    ("iota2_main", "xdist.xmo2", "pfet_01v8_lvt"),
+    ("iota2_cascode", "xdist.xmo2c", "pfet_01v8_lvt"),
+    ("ivcm_main", "xdist.xmv", "pfet_01v8_lvt"),
+    ("ivcm_cascode", "xdist.xmvc", "pfet_01v8_lvt"),
+]
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|no such vector|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|could not find a valid modelname|^Too (few|many) parameters for subcircuit|"
+                   r"not available or has zero length|\bfailed!", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set numdgt=10"]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, or whose log lacks a value that was asked for."""
+
+
+def read_values(log, names):
+    """The named values of a log's 'name = number' lines, as floats. Any error line or missing value raises."""
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if errors:
+        raise SimulationError(f"ngspice reported: {errors[0]}")
+    found = {}
+    for match in VALUE.finditer(log):
+        found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        text = found.get(name.lower())
+        if text is None:
+            raise SimulationError(f"the log has no value for {name}")
+        if not NUMBER.fullmatch(text.rstrip(",")):
+            raise SimulationError(f"{name} = {text} is not a number")
+        values[name] = float(text.rstrip(","))
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"{name} = {text} is not finite")
+    return values
+
+
+def pick_code(currents, target=NOMINAL_NA):
+    """The code whose current is nearest the target; of two equally near, the lower code."""
+    if not currents:
+        raise ValueError("no currents to choose from")
+    return min(range(len(currents)), key=lambda code: (abs(currents[code] - target), code))
+
+
+def error_pct(current, target=NOMINAL_NA):
+    return abs(current - target) / target * 100
+
+
+def run_ngspice(deck, workdir):
+    """Run one deck in batch mode on one thread, and return its log. A non-zero exit raises."""
+    workdir = Path(workdir)
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (workdir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(workdir)
+    log_path = Path(deck).with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}; see {log_path}")
+    return done.stdout
+
+
+def _models(header, vdd, temp):
+    """The header's lines with this run's own supply and temperature in place of the corner's."""
+    lines = [line for line in Path(header).read_text().split("\n")
+             if not re.match(r"(?i)\s*\.temp\b|\s*\.param\s+vdd\s*=", line)]
+    # Gear integration avoids the trapezoidal ringing that otherwise shows in the branch currents
+    return lines + [f".temp {temp:g}", f".param vdd={vdd:g}", ".option method=gear"]
+
+
+def _circuit(netlist, vdd, code):
+    lines = [f".include {Path(netlist).resolve()}", "",
+             "* supply, power-down release and trim pins",
+             "vsupply VDD 0 {vdd}",
+             f"vpd pd 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 50e-9:g} 0)"]
+    lines += [f"vtrim{bit} trim{bit} 0 dc {vdd * (code >> bit & 1):g}" for bit in range(4)]
+    lines += ["", "* reference, distribution and sensor",
+              "xcore pd trim0 trim1 trim2 trim3 imaster VDD 0 bias_core",
+              "vmaster imaster imaster_dist 0",
+              "xdist pd imaster_dist ie1_out ie2_out iota1 iota2 ivcm VDD 0 bias_dist",
+              "vie1 ie1_out e1 0",
+              "vie2 ie2_out e2 0",
+              "xsensor e1 e2 0 pnp_pair", "",
+              "* input diodes of the blocks that take iota1, iota2 and ivcm",
+              "xload1 iota1 iota1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "xload2 iota2 iota2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+              "xload3 ivcm ivcm 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58"]
+    return lines
+
+
+def _write(workdir, name, lines):
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text("\n".join(lines + [".end"]) + "\n")
+    return path
+
+
+def search_deck(header, netlist, workdir):
+    """One deck that releases pd once at each of the 16 codes, at 1.8 V and 35 C."""
+    lines = [f"* trim search at {SEARCH_VDD:g} V and {SEARCH_TEMP:g} C", *_models(header, SEARCH_VDD, SEARCH_TEMP),
+             *_circuit(netlist, SEARCH_VDD, 0), "", ".control", "set num_threads=1", "save i(vmaster)"]
+    for code in CODES:
+        lines += [f"* code {code}"]
+        lines += [f"alter vtrim{bit} dc={SEARCH_VDD * (code >> bit & 1):g}" for bit in range(4)]
+        lines += [f"tran 100n {STOP:g} 0 500n",
+                  f"meas tran master_{code} find i(vmaster) at={FINAL:g}",
+                  f"meas tran early_{code} find i(vmaster) at={EARLY:g}"]
+    lines += [".endc"]
+    return _write(workdir, "trim_search", lines)
+
+
+def point_deck(header, netlist, workdir, code, vdd, temp, name="trim_point"):
+    """One pd release with the code set, measuring currents, emitter voltages and stack margins."""
+    probes = []
+    for figure, instance, device in STACKS:
+        vector = f"@m.{instance}.msky130_fd_pr__{device}"
+        probes += [f"let margin_{figure}_v = abs({vector}[vds]) - abs({vector}[vdsat])",
+                   f"meas tran margin_{figure} find margin_{figure}_v at={FINAL:g}"]
+    saves = " ".join(f"@m.{instance}.msky130_fd_pr__{device}[{part}]" for _, instance, device in STACKS for part in ("vds", "vdsat"))
+    lines = [f"* bias point at code {code}, {vdd:g} V and {temp:g} C", *_models(header, vdd, temp),
+             *_circuit(netlist, vdd, code), "", ".control", "set num_threads=1",
+             f"save i(vmaster) i(vie1) i(vie2) e1 e2 {saves}",
+             f"tran 100n {STOP:g} 0 500n",
+             f"meas tran master find i(vmaster) at={FINAL:g}",
+             f"meas tran early find i(vmaster) at={EARLY:g}",
+             f"meas tran ie1 find i(vie1) at={FINAL:g}",
+             f"meas tran ie2 find i(vie2) at={FINAL:g}",
+             f"meas tran ve1 find v(e1) at={FINAL:g}",
+             f"meas tran ve2 find v(e2) at={FINAL:g}",
+             *probes, ".endc"]
+    return _write(workdir, name, lines)
+
+
+def _check_settled(final, early, what):
+    if abs(final - early) > SETTLED * abs(final):
+        raise SimulationError(f"{what} moved from {early:.4g} to {final:.4g} A late in the run, so it had not settled")
+
+
+def find_trim_code(header, netlist, workdir):
+    """The code whose master current at 1.8 V and 35 C is nearest 250 nA, and the 16 currents in nA."""
+    log = run_ngspice(search_deck(header, netlist, workdir), workdir)
+    values = read_values(log, [f"{kind}_{code}" for code in CODES for kind in ("master", "early")])
+    currents = []
+    for code in CODES:
+        _check_settled(values[f"master_{code}"], values[f"early_{code}"], f"the master current at code {code}")
+        currents.append(values[f"master_{code}"] * 1e9)
+    return pick_code(currents), currents
+
+
+def operating_point(header, netlist, workdir, code, vdd, temp, name="trim_point"):
+    """Master, emitter currents (nA), emitter voltages (V) and stack margins (mV) after a pd release."""
+    log = run_ngspice(point_deck(header, netlist, workdir, code, vdd, temp, name), workdir)
+    margins = [f"margin_{figure}" for figure, _, _ in STACKS]
+    values = read_values(log, ["master", "early", "ie1", "ie2", "ve1", "ve2", *margins])
+    _check_settled(values["master"], values["early"], "the master current")
+    point = {"master_na": values["master"] * 1e9, "ie1_na": values["ie1"] * 1e9, "ie2_na": values["ie2"] * 1e9,
+             "ve1": values["ve1"], "ve2": values["ve2"]}
+    point["margins_mv"] = {name[len("margin_"):]: values[name] * 1e3 for name in margins}
+    return point
+
+
+def sensor_point(header, netlist, workdir, code, vdd, temp):
+    """Settled VE1 and VE2 (V) and IE1 and IE2 (A) of bias_core, bias_dist and pnp_pair with the code set."""
+    point = operating_point(header, netlist, workdir, code, vdd, temp, name=f"sensor_{code}_{vdd:g}_{temp:g}")
+    return {"ve1": point["ve1"], "ve2": point["ve2"], "ie1": point["ie1_na"] * 1e-9, "ie2": point["ie2_na"] * 1e-9}

@@ -1,0 +1,97 @@
+"""Wake, power-down and phase-order measurement tests"""
+
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure import conversion, phases, powerdown, wake  # noqa: E402
+
+VDD = 1.8
+
+
+def step_table(points):
+    """A table from (time, {column: value}) points."""
+    names = sorted(points[0][1])
+    table = {"time": [t for t, _ in points]}
+    for name in names:
+        table[name] = [values[name] for _, values in points]
+    return table
+
+
+def wake_table(settle, start, final=250e-9, end=300e-6):
+    """Master current that rises to its final value at settle; rst falls at start; pd released at 10 us."""
+    points = []
+    for t in [t for t in (0, 10e-6, settle - 1e-9, settle, start - 1e-9, start + 1e-9, end) if t <= end]:
+        master = 0.5 * final if t < settle else final
+        rst = VDD if t < start else 0.0
+        points.append((t, {"master": master, "rst": rst}))
+    return step_table(sorted(points, key=lambda point: point[0]))
+
+
+class Wake(unittest.TestCase):
+    def test_ready_at_the_start_of_integration(self):
+        table = wake_table(settle=50e-6, start=80e-6)
+        self.assertAlmostEqual(wake.ready_time(table, 10e-6, VDD), 70e-6, delta=1e-8)
+
+    def test_bias_late_gives_no_figure(self):
+        table = wake_table(settle=90e-6, start=80e-6)
+        self.assertIsNone(wake.ready_time(table, 10e-6, VDD))
+
+    def test_reference_that_never_starts_gives_no_figure(self):
+        table = wake_table(settle=50e-6, start=80e-6, final=100e-9)
+        self.assertIsNone(wake.ready_time(table, 10e-6, VDD))
+
+    def test_no_start_fails(self):
+        table = wake_table(settle=50e-6, start=400e-6)
+        with self.assertRaises(conversion.MeasurementError):
+            wake.ready_time(table, 10e-6, VDD)
+
+
+class Powerdown(unittest.TestCase):
+    def test_settled_mean(self):
+        time = [index * 1e-4 for index in range(201)]
+        table = {"time": time, "supply": [40e-9] * 201}
+        self.assertAlmostEqual(powerdown.settled_current(table), 40e-9)
+
+    def test_drifting_current_fails(self):
+        time = [index * 1e-4 for index in range(201)]
+        table = {"time": time, "supply": [40e-9 * (1 + 0.1 * t / 2e-3) for t in time]}
+        with self.assertRaises(conversion.MeasurementError):
+            powerdown.settled_current(table)
+
+    def test_short_record_fails(self):
+        table = {"time": [0, 1e-3], "supply": [1e-9, 1e-9]}
+        with self.assertRaises(conversion.MeasurementError):
+            powerdown.settled_current(table)
+
+
+def phase_table(change):
+    """phi2d falls at 1.0 us, phi1 rises at 1.4 us, and the latched lines change at change."""
+    points = []
+    for t in sorted({0.0, 0.99e-6, 1.01e-6, 1.39e-6, 1.41e-6, change - 1e-9, change + 1e-9, 2e-6}):
+        points.append((t, {"phi2d": VDD if t < 1e-6 else 0.0, "phi1": VDD if t > 1.4e-6 else 0.0,
+                           "sel0": VDD if t > change else 0.0, "chop": 0.0 if t > change else VDD,
+                           "rst": VDD if t > change else 0.0}))
+    return step_table(points)
+
+
+class PhaseOrder(unittest.TestCase):
+    def test_margins_after_and_before(self):
+        table = phase_table(1.1e-6)
+        after, lead = phases.order_margins(table, "sel0", VDD)[0]
+        self.assertAlmostEqual(after, 0.1e-6, delta=2e-9)
+        self.assertAlmostEqual(lead, 0.3e-6, delta=2e-9)
+        self.assertAlmostEqual(phases.least_margin(table, VDD), 0.1e-6, delta=2e-9)
+
+    def test_least_picks_the_lead_when_shorter(self):
+        self.assertAlmostEqual(phases.least_margin(phase_table(1.3e-6), VDD), 0.1e-6, delta=2e-9)
+
+    def test_change_before_phi2d_falls_fails(self):
+        with self.assertRaises(conversion.MeasurementError):
+            phases.order_margins(phase_table(0.9e-6), "sel0", VDD)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,22 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=A}
+C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l2 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 -90 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {drives up to 60 fF of switch gates in under 5 ns} 40 -48 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l5 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l6 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 60 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {matched to the pfet for equal edges} 40 72 0 0 0.3 0.3 {}

@@ -1,0 +1,28 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pnp_pair: substrate PNP sensing pair} 20 -120 0 0 0.5 0.5 {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=e1}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=e2}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 120 120 0 0 {name=Q1
+model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+N 140 150 140 170 {lab=VSS}
+C {lab_pin.sym} 140 170 0 1 {name=l1 sig_type=std_logic lab=VSS}
+N 100 120 60 120 {lab=VSS}
+C {lab_pin.sym} 60 120 0 0 {name=l2 sig_type=std_logic lab=VSS}
+N 140 90 140 70 {lab=e1}
+C {lab_pin.sym} 140 70 0 1 {name=l3 sig_type=std_logic lab=e1}
+T {equal devices, so IE2/IE1 = 8 sets dVEB} 20 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 540 120 0 0 {name=Q2
+model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+N 560 150 560 170 {lab=VSS}
+C {lab_pin.sym} 560 170 0 1 {name=l4 sig_type=std_logic lab=VSS}
+N 520 120 480 120 {lab=VSS}
+C {lab_pin.sym} 480 120 0 0 {name=l5 sig_type=std_logic lab=VSS}
+N 560 90 560 70 {lab=e2}
+C {lab_pin.sym} 560 70 0 1 {name=l6 sig_type=std_logic lab=e2}
+T {same geometry as Q1} 440 180 0 0 0.2 0.2 {}
