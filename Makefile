@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists
+.PHONY: all netlists test test-python conv
 all: netlists cosim synth
 
 netlists: $(NETLISTS)
@@ -18,6 +18,22 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# phase_gen draws its gates from the pg_* cells
+build/xschem/phase_gen.spice: $(wildcard xschem/pg_*.sch xschem/pg_*.sym)
+
+# The project's tests: its own measurement and logic tests, then the whole sign-off
+test: all test-python test-logic
+	signoff run signoff/padtempadc.toml
+
+test-python:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+# One transistor conversion at the typical corner, its code and temperature
+conv: all
+	rm -rf build/conv
+	signoff sim signoff/padtempadc.toml conv --corner tt_1v80_27C --out build/conv; \
+	  status=$$?; python3 -m measure.temperature build/conv/spec && exit $$status
 
 # Per-area targets
 include $(wildcard mk/*.mk)

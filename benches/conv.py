@@ -9,63 +9,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import macro_deck  # noqa: E402
 from measure import conversion, logic_power, trim  # noqa: E402
 
-PERIOD = 1 / 32768
-RAMP = 10e-6
-FIRST_EDGE = 25e-6
 RELEASE = 40e-6
-STOP = RELEASE + (3 + conversion.CYCLES + 2) * PERIOD
-CLOCK_EDGE = 2e-9
-SOURCE_OHMS = 1000
-STEP_MAX = 50e-9
-TRIM_OHMS = 10000
-SAVED = ["clk", "pd", "rst_int", "bs", "valid", *[f"code{bit}" for bit in range(11)],
-         "x1p", "x1n", "e1", "e2", "supply", "logic"]
+STOP = RELEASE + (3 + conversion.CYCLES + 2) * macro_deck.PERIOD
+SAVES = ["clk", "pd", "rst_int", "bs", "valid", *[f"code{bit}" for bit in range(11)],
+         "xanalog.xmod.x1p", "xanalog.xmod.x1n", "xanalog.e1", "xanalog.e2", "i(vsupply)", "i(vlogic)"]
+LETS = {**{name: name for name in ["clk", "pd", "rst_int", "bs", "valid", *[f"code{bit}" for bit in range(11)]]},
+        "x1p": "v(xanalog.xmod.x1p)", "x1n": "v(xanalog.xmod.x1n)",
+        "e1": "v(xanalog.e1)", "e2": "v(xanalog.e2)",
+        "supply": "-i(vsupply)", "logic": "-i(vlogic)"}
 
 
 def progress(text):
     print(f"conv: {text}", file=sys.stderr, flush=True)
-
-
-def deck_lines(header, netlist, workdir, code, vdd):
-    """The conversion deck: models, cells, the macro, the co-simulated logic and the bench sources."""
-    logic = (ROOT / "spice/padtempadc_logic.spice").read_text().replace("$ROOT", str(ROOT))
-    logic_copy = Path(workdir) / "padtempadc_logic.spice"
-    logic_copy.write_text(logic)
-    sel = " ".join(f"sel{k}" for k in range(13))
-    codes = " ".join(f"code{bit}" for bit in range(11))
-    lines = ["* whole-macro conversion", *Path(header).read_text().split("\n"),
-             f".include {netlist}",
-             f".include {ROOT / 'spice/padtempadc_analog.spice'}",
-             f".include {logic_copy}", "",
-             "* supplies, the logic's own for its output cells",
-             f"vsupply VDD 0 pwl(0 0 {RAMP:g} {{vdd}})",
-             f"vlogic VDDL 0 pwl(0 0 {RAMP:g} {{vdd}})", "",
-             "* clock and power-down through a source resistance",
-             f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
-             f"{PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})",
-             f"rclock clock_source clk {SOURCE_OHMS}",
-             f"vpd pd_source 0 pwl(0 0 {RAMP:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + CLOCK_EDGE:g} 0)",
-             f"rpd pd_source pd {SOURCE_OHMS}", "",
-             "* static trim pins"]
-    for bit in range(4):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines += [f"vtrim{bit} trim{bit}_source 0 pwl(0 0 {RAMP:g} {level})",
-                  f"rtrim{bit} trim{bit}_source trim{bit} {TRIM_OHMS}"]
-    lines += ["", "* macro and logic",
-              f"xanalog clk pd trim0 trim1 trim2 trim3 {sel} chop rst_int bs VDD 0 padtempadc_analog",
-              f"xlogic clk pd bs {sel} chop rst_int {codes} valid VDDL 0 padtempadc_logic vddl={{vdd}}", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save clk pd rst_int bs valid " + codes + " xanalog.xmod.x1p xanalog.xmod.x1n xanalog.e1 xanalog.e2"
-              " i(vsupply) i(vlogic)",
-              f"tran 10n {STOP:.6e} 0 {STEP_MAX:g}",
-              "let x1p = v(xanalog.xmod.x1p)", "let x1n = v(xanalog.xmod.x1n)",
-              "let e1 = v(xanalog.e1)", "let e2 = v(xanalog.e2)",
-              "let supply = -i(vsupply)", "let logic = -i(vlogic)",
-              "wrdata conversion.txt " + " ".join(SAVED),
-              "rusage totcputime", ".endc", ".end"]
-    return lines
 
 
 def main():
@@ -86,10 +44,11 @@ def main():
 
     # Whole macro from a pd release through the first conversion
     deck = workdir / "conversion.sp"
-    deck.write_text("\n".join(deck_lines(header, netlist, workdir, code, vdd)) + "\n")
+    deck.write_text("\n".join(macro_deck.deck_lines(header, netlist, workdir, code, RELEASE, STOP, SAVES, LETS,
+                                                    "conversion.txt")) + "\n")
     progress(f"simulating {STOP * 1e3:.2f} ms of the whole macro")
-    trim.run_ngspice(deck, workdir)
-    table = conversion.read_table(workdir / "conversion.txt", SAVED)
+    trim.read_values(trim.run_ngspice(deck, workdir), [])
+    table = conversion.read_table(workdir / "conversion.txt", list(LETS))
 
     # Edges, bits and the code that the logic wrote
     edges, period = conversion.conversion_edges(table, vdd, RELEASE)

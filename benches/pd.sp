@@ -28,8 +28,10 @@ set wr_singlescale
 set wr_vecnames
 save i(vsupply)
 
-* Run long enough for the floating nodes to settle, then average the last windows
-tran 100n 20m
+* Run long enough for the floating nodes to settle, then average the last windows;
+* the phases are static in power-down, so 5 us steps between clock edges suffice,
+* and the current is averaged over whole clock periods
+tran 1u 2.2m 0 5u
 let supply = -i(vsupply)
 wrdata powerdown.txt supply
 .endc

@@ -83,7 +83,29 @@ top-plate switches always open before the bottom-plate (bus) switches.
 The logic changes ``sel``, ``chop`` and ``rst_int`` at the rising edge of clk,
 which is also where phi2 ends. phase_gen therefore latches them and updates its
 outputs only after ``phi2d`` has fallen and before ``phi1`` rises, so no unit
-changes its bus while its top plate is still on the summing node.
+changes its bus while its top plate is still on the summing node. The order
+within a cycle, from the rising edge of clk (phase_gen bench, schematic, typical
+corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - After the rising edge of clk
+   * - ``phi2`` falls: top plates leave the summing nodes
+     - about 2 ns
+   * - ``phi2d`` falls: bus and bottom-plate switches open
+     - about 225 ns
+   * - latches open (a hold-off of about 50 ns after ``phi2d``); ``sel``,
+       ``chop`` and ``rst`` change
+     - about 275 ns
+   * - latches close; ``phi1`` rises
+     - about 445 ns
+   * - ``phi1d`` rises
+     - about 565 ns
+   * - clk falls: ``phi1`` falls, then ``phi1d`` and ``phic``, then ``phi2``
+       and ``phi2d``
+     - half a period; 2, 220, 445 and 560 ns after the falling edge
 
 Leaf cells
 ----------

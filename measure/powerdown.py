@@ -5,7 +5,8 @@ import sys
 
 from measure import conversion
 
-WINDOW = 2e-3
+# Sixteen clock periods, so that each window holds whole cycles of the clock's edges
+WINDOW = 16 / 32768
 SETTLED = 0.03
 
 
@@ -27,7 +28,7 @@ def settled_current(table):
 def main(folder):
     table = conversion.read_table(os.path.join(folder, "powerdown.txt"), ["supply"])
     current = settled_current(table)
-    print(f"pd: analog supply current {current * 1e9:.3f} nA over the last {WINDOW * 1e3:g} ms", file=sys.stderr)
+    print(f"pd: analog supply current {current * 1e9:.3f} nA over the last {WINDOW * 1e6:.1f} us", file=sys.stderr)
     print(f"current_na = {current * 1e9:.4f}")
 
 

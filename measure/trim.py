@@ -42,7 +42,7 @@ STACKS = [
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|no such vector|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|could not find a valid modelname|^Too (few|many) parameters for subcircuit|"
-                   r"not available or has zero length|\bfailed!", re.M)
+                   r"not available or has zero length|\bfailed!|Cannot open shared library|d_cosim failed to load", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 

@@ -1,5 +1,6 @@
 * padtempadc analog wire loads
 .subckt padtempadc_analog_wires imaster ie1 ie2 iota1 iota2 ivcm e1 e2 vcm VSS
+* ie1 and ie2 are the emitter lines at bias_dist, e1 and e2 the same lines at int1
 * Estimated at 0.15 fF/um of metal 1 to 3 over substrate.
 * bias_core to bias_dist, 60 um
 cw_imaster imaster VSS 9f

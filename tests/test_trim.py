@@ -1,9 +1,8 @@
 """Trim search: code choice, log reading and error figure"""
 
 import sys
+import unittest
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -14,87 +13,82 @@ CASES = ROOT / "tests" / "cases"
 SEARCH_NAMES = [f"{kind}_{code}" for code in range(16) for kind in ("master", "early")]
 
 
-# Code choice
+class CodeChoice(unittest.TestCase):
+    def test_nearest_lies_below(self):
+        self.assertEqual(trim.pick_code([200.0, 230.0, 247.0, 254.0, 280.0]), 2)
 
-def test_nearest_lies_below():
-    currents = [200.0, 230.0, 247.0, 254.0, 280.0]
-    assert trim.pick_code(currents) == 2
+    def test_nearest_lies_above(self):
+        self.assertEqual(trim.pick_code([200.0, 230.0, 245.0, 252.0, 280.0]), 3)
 
+    def test_nearest_in_both_orders(self):
+        currents = [170.0, 190.0, 248.5, 262.0, 350.0]
+        self.assertEqual(trim.pick_code(currents), 2)
+        self.assertEqual(trim.pick_code(currents[::-1]), 2)
 
-def test_nearest_lies_above():
-    currents = [200.0, 230.0, 245.0, 252.0, 280.0]
-    assert trim.pick_code(currents) == 3
+    def test_tie_takes_the_lower_code(self):
+        self.assertEqual(trim.pick_code([237.5, 262.5]), 0)
+        self.assertEqual(trim.pick_code([100.0, 237.5, 262.5, 400.0]), 1)
 
+    def test_far_codes_are_not_chosen(self):
+        currents = [125.0 * 1.05 ** code for code in range(16)]
+        code = trim.pick_code(currents)
+        self.assertLessEqual(abs(currents[code] - 250.0), min(abs(current - 250.0) for current in currents))
+        self.assertEqual(code, 14)
 
-def test_nearest_in_both_orders():
-    currents = [170.0, 190.0, 248.5, 262.0, 350.0]
-    assert trim.pick_code(currents) == 2
-    assert trim.pick_code(currents[::-1]) == 2
-
-
-def test_tie_takes_the_lower_code():
-    assert trim.pick_code([237.5, 262.5]) == 0
-    assert trim.pick_code([100.0, 237.5, 262.5, 400.0]) == 1
-
-
-def test_far_codes_are_not_chosen():
-    currents = [125.0 * 1.05 ** code for code in range(16)]
-    code = trim.pick_code(currents)
-    assert abs(currents[code] - 250.0) <= min(abs(current - 250.0) for current in currents)
-    assert code == 14
+    def test_no_currents_raises(self):
+        with self.assertRaises(ValueError):
+            trim.pick_code([])
 
 
-def test_no_currents_raises():
-    with pytest.raises(ValueError):
-        trim.pick_code([])
+class ErrorFigure(unittest.TestCase):
+    def test_error_pct_known_answers(self):
+        self.assertEqual(trim.error_pct(250.0), 0.0)
+        self.assertAlmostEqual(trim.error_pct(260.0), 4.0)
+        self.assertAlmostEqual(trim.error_pct(240.0), 4.0)
+        self.assertAlmostEqual(trim.error_pct(125.0), 50.0)
 
 
-# Error figure
+class LogReading(unittest.TestCase):
+    def test_good_log_reads_every_code(self):
+        values = trim.read_values((CASES / "trim_search_good.log").read_text(), SEARCH_NAMES)
+        self.assertEqual(len(values), 32)
+        self.assertAlmostEqual(values["master_0"], 1.677539e-07, delta=1e-13)
+        self.assertAlmostEqual(values["master_8"], 2.4902e-07, delta=1e-13)
+        currents = [values[f"master_{code}"] * 1e9 for code in range(16)]
+        self.assertTrue(all(later > earlier for earlier, later in zip(currents, currents[1:])))
+        self.assertEqual(trim.pick_code(currents), 8)
 
-def test_error_pct_known_answers():
-    assert trim.error_pct(250.0) == 0.0
-    assert trim.error_pct(260.0) == pytest.approx(4.0)
-    assert trim.error_pct(240.0) == pytest.approx(4.0)
-    assert trim.error_pct(125.0) == pytest.approx(50.0)
+    def test_missing_value_raises(self):
+        text = (CASES / "trim_search_missing.log").read_text()
+        with self.assertRaisesRegex(trim.SimulationError, "master_12"):
+            trim.read_values(text, SEARCH_NAMES)
 
+    def test_garbled_value_raises(self):
+        text = (CASES / "trim_search_garbled.log").read_text()
+        with self.assertRaisesRegex(trim.SimulationError, "master_9"):
+            trim.read_values(text, SEARCH_NAMES)
 
-# Log reading
+    def test_error_line_raises_even_with_values(self):
+        text = (CASES / "trim_search_good.log").read_text() + "\nError: measure  master_7  (FIND)  : out of interval\n"
+        with self.assertRaisesRegex(trim.SimulationError, "ngspice reported"):
+            trim.read_values(text, SEARCH_NAMES)
 
-def test_good_log_reads_every_code():
-    values = trim.read_values((CASES / "trim_search_good.log").read_text(), SEARCH_NAMES)
-    assert len(values) == 32
-    assert values["master_0"] == pytest.approx(1.677539e-07)
-    assert values["master_8"] == pytest.approx(2.4902e-07)
-    currents = [values[f"master_{code}"] * 1e9 for code in range(16)]
-    assert all(later > earlier for earlier, later in zip(currents, currents[1:]))
-    assert trim.pick_code(currents) == 8
+    def test_timestep_failure_raises(self):
+        text = (CASES / "trim_search_good.log").read_text() + "\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-05\n"
+        with self.assertRaises(trim.SimulationError):
+            trim.read_values(text, SEARCH_NAMES)
 
+    def test_cosim_library_load_failure_raises(self):
+        for line in ("Cannot open shared library build/cosim/padtempadc_ctrl_cosim.so",
+                     "d_cosim failed to load padtempadc_ctrl_cosim.so"):
+            with self.assertRaises(trim.SimulationError):
+                trim.read_values((CASES / "trim_search_good.log").read_text() + "\n" + line + "\n", SEARCH_NAMES)
 
-def test_missing_value_raises():
-    text = (CASES / "trim_search_missing.log").read_text()
-    with pytest.raises(trim.SimulationError, match="master_12"):
-        trim.read_values(text, SEARCH_NAMES)
-
-
-def test_garbled_value_raises():
-    text = (CASES / "trim_search_garbled.log").read_text()
-    with pytest.raises(trim.SimulationError, match="master_9"):
-        trim.read_values(text, SEARCH_NAMES)
-
-
-def test_error_line_raises_even_with_values():
-    text = (CASES / "trim_search_good.log").read_text() + "\nError: measure  master_7  (FIND)  : out of interval\n"
-    with pytest.raises(trim.SimulationError, match="ngspice reported"):
-        trim.read_values(text, SEARCH_NAMES)
-
-
-def test_timestep_failure_raises():
-    text = (CASES / "trim_search_good.log").read_text() + "\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-05\n"
-    with pytest.raises(trim.SimulationError):
-        trim.read_values(text, SEARCH_NAMES)
+    def test_unsettled_current_raises(self):
+        with self.assertRaisesRegex(trim.SimulationError, "settled"):
+            trim._check_settled(2.50e-7, 2.40e-7, "the master current")
+        trim._check_settled(2.500e-7, 2.499e-7, "the master current")
 
 
-def test_unsettled_current_raises():
-    with pytest.raises(trim.SimulationError, match="settled"):
-        trim._check_settled(2.50e-7, 2.40e-7, "the master current")
-    trim._check_settled(2.500e-7, 2.499e-7, "the master current")
+if __name__ == "__main__":
+    unittest.main()

@@ -51,18 +51,30 @@ class Wake(unittest.TestCase):
 
 class Powerdown(unittest.TestCase):
     def test_settled_mean(self):
-        time = [index * 1e-4 for index in range(201)]
-        table = {"time": time, "supply": [40e-9] * 201}
+        time = [index * 1e-5 for index in range(221)]
+        table = {"time": time, "supply": [40e-9] * 221}
         self.assertAlmostEqual(powerdown.settled_current(table), 40e-9)
 
+    def test_mean_takes_the_edges_charge(self):
+        # 3 nA between edges and a 1 us pulse of 15 uA at each edge: 3 + 2 * 15000 / 30.52 nA
+        period = 1 / 32768
+        time, current = [], []
+        for cycle in range(70):
+            for edge in (0, period / 2):
+                start = cycle * period + edge
+                time += [start, start + 1e-9, start + 1e-6, start + 1e-6 + 1e-9]
+                current += [3e-9, 15e-6, 15e-6, 3e-9]
+        self.assertAlmostEqual(powerdown.settled_current({"time": time, "supply": current}) * 1e9,
+                               3 + 2 * 15000 / (period * 1e6), delta=5)
+
     def test_drifting_current_fails(self):
-        time = [index * 1e-4 for index in range(201)]
-        table = {"time": time, "supply": [40e-9 * (1 + 0.1 * t / 2e-3) for t in time]}
+        time = [index * 1e-5 for index in range(221)]
+        table = {"time": time, "supply": [40e-9 * (1 + 0.5 * t / 2e-3) for t in time]}
         with self.assertRaises(conversion.MeasurementError):
             powerdown.settled_current(table)
 
     def test_short_record_fails(self):
-        table = {"time": [0, 1e-3], "supply": [1e-9, 1e-9]}
+        table = {"time": [0, 0.5e-3], "supply": [1e-9, 1e-9]}
         with self.assertRaises(conversion.MeasurementError):
             powerdown.settled_current(table)
 

@@ -135,12 +135,18 @@ C {devices/lab_pin.sym} 760 360 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 360 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {pg_nor3.sym} 1200 300 0 0 {name=x11}
 C {devices/lab_pin.sym} 1100 300 0 0 {name=l45 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 1100 320 0 0 {name=l46 sig_type=std_logic lab=phi2d}
+C {devices/lab_pin.sym} 1100 320 0 0 {name=l46 sig_type=std_logic lab=phi2dl}
 C {devices/lab_pin.sym} 1100 340 0 0 {name=l47 sig_type=std_logic lab=x2b}
 C {devices/lab_pin.sym} 1300 300 0 0 {name=l48 sig_type=std_logic lab=en_raw}
 C {devices/lab_pin.sym} 1160 400 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 400 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {latch enable after phi2d falls, before phi1 rises} 1160 240 0 0 0.3 0.3 {}
+C {pg_delay_short.sym} 3200 300 0 0 {name=x_hold}
+C {devices/lab_pin.sym} 3100 300 0 0 {name=l_hold1 sig_type=std_logic lab=phi2d}
+C {devices/lab_pin.sym} 3300 300 0 0 {name=l_hold2 sig_type=std_logic lab=phi2dl}
+C {devices/lab_pin.sym} 3160 360 0 0 {name=l_hold3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3200 360 0 0 {name=l_hold4 sig_type=std_logic lab=VSS}
+T {hold-off: the latches open some 50 ns after the bus switches have opened} 3160 240 0 0 0.3 0.3 {}
 C {pg_inv.sym} 1600 300 0 0 {name=x12}
 C {devices/lab_pin.sym} 1500 300 0 0 {name=l51 sig_type=std_logic lab=en_raw}
 C {devices/lab_pin.sym} 1700 300 0 0 {name=l52 sig_type=std_logic lab=enb}
@@ -151,13 +157,14 @@ C {devices/lab_pin.sym} 1900 300 0 0 {name=l55 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2100 300 0 0 {name=l56 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1960 360 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2000 360 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {pg_nor2.sym} 2400 300 0 0 {name=x14}
+C {pg_nor3.sym} 2400 300 0 0 {name=x14}
 C {devices/lab_pin.sym} 2300 300 0 0 {name=l59 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 2300 320 0 0 {name=l60 sig_type=std_logic lab=p1d}
 C {devices/lab_pin.sym} 2500 300 0 0 {name=l61 sig_type=std_logic lab=phic_raw}
-C {devices/lab_pin.sym} 2360 380 0 0 {name=l62 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2400 380 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {comparator clock after phi1d falls} 2360 240 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 2360 400 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 400 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2300 340 0 0 {name=l62a sig_type=std_logic lab=pd}
+T {comparator clock after phi1d falls; pd holds the comparator in reset} 2360 240 0 0 0.3 0.3 {}
 C {pg_drv.sym} 2800 300 0 0 {name=x15}
 C {devices/lab_pin.sym} 2700 300 0 0 {name=l64 sig_type=std_logic lab=phic_raw}
 C {devices/lab_pin.sym} 2900 300 0 0 {name=l65 sig_type=std_logic lab=phicb}

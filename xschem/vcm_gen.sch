@@ -179,7 +179,7 @@ N 140 1320 180 1320 {lab=VSS}
 C {lab_pin.sym} 180 1320 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {2/4 input diode for ivcm} 20 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 1320 0 0 {name=MNT
-L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+L=4 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 560 1290 560 1270 {lab=tail}
 C {lab_pin.sym} 560 1270 0 1 {name=l57 sig_type=std_logic lab=tail}
 N 520 1320 480 1320 {lab=ivcm}
@@ -188,7 +188,7 @@ N 560 1350 560 1370 {lab=VSS}
 C {lab_pin.sym} 560 1370 0 1 {name=l59 sig_type=std_logic lab=VSS}
 N 560 1320 600 1320 {lab=VSS}
 C {lab_pin.sym} 600 1320 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {2/4 tail, 100 nA, VDS,sat near 0.1 V} 440 1380 0 0 0.2 0.2 {}
+T {20/4 tail, 1 uA: during reset vcm must source the OTA sinks from 0 V up} 440 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1320 0 0 {name=M1
 L=2 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 980 1290 980 1270 {lab=mirror}
@@ -232,7 +232,7 @@ N 2240 1290 2240 1270 {lab=VDD}
 C {lab_pin.sym} 2240 1270 0 1 {name=l75 sig_type=std_logic lab=VDD}
 N 2240 1320 2280 1320 {lab=VDD}
 C {lab_pin.sym} 2280 1320 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {lvt 2/4, sources up to 100 nA into vcm} 2120 1380 0 0 0.2 0.2 {}
+T {lvt 2/4, sources up to 1 uA into vcm} 2120 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1560 0 0 {name=C1
 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 N 120 1530 120 1510 {lab=vcm}

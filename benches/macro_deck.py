@@ -1,0 +1,60 @@
+"""Whole-macro deck for the conv and wake benches"""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PERIOD = 1 / 32768
+RAMP = 10e-6
+FIRST_EDGE = 25e-6
+CLOCK_EDGE = 2e-9
+SOURCE_OHMS = 1000
+TRIM_OHMS = 10000
+STEP_MAX = 1e-6
+
+# Trapezoidal integration at reltol 1e-3 follows x1 within 0.2 mV of Gear at 1e-4 with
+# 50 ns steps over the first ten cycles, and takes a third of the iterations
+OPTIONS = "method=trap reltol=1e-3"
+
+
+def deck_lines(header, netlist, workdir, code, release, stop, saves, lets, table):
+    """Models, cells, the macro and its co-simulated logic, bench sources, and one transient.
+
+    The supplies ramp from 0 V with pd high, the clock's first rising edge comes at FIRST_EDGE,
+    and pd falls at release. saves are the vectors kept, lets the vectors built from them,
+    and table the wrdata file that holds the lets.
+    """
+    logic = (ROOT / "spice/padtempadc_logic.spice").read_text().replace("$ROOT", str(ROOT))
+    logic_copy = Path(workdir) / "padtempadc_logic.spice"
+    logic_copy.write_text(logic)
+    sel = " ".join(f"sel{k}" for k in range(13))
+    codes = " ".join(f"code{bit}" for bit in range(11))
+    lines = ["* whole macro", *Path(header).read_text().split("\n"),
+             f".include {netlist}",
+             f".include {ROOT / 'spice/padtempadc_analog.spice'}",
+             f".include {logic_copy}", "",
+             "* supplies, the logic's own for its output cells",
+             f"vsupply VDD 0 pwl(0 0 {RAMP:g} {{vdd}})",
+             f"vlogic VDDL 0 pwl(0 0 {RAMP:g} {{vdd}})", "",
+             "* clock and power-down through a source resistance",
+             f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+             f"{PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})",
+             f"rclock clock_source clk {SOURCE_OHMS}",
+             f"vpd pd_source 0 pwl(0 0 {RAMP:g} {{vdd}} {release:.9e} {{vdd}} {release + CLOCK_EDGE:.9e} 0)",
+             f"rpd pd_source pd {SOURCE_OHMS}", "",
+             "* static trim pins"]
+    for bit in range(4):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"vtrim{bit} trim{bit}_source 0 pwl(0 0 {RAMP:g} {level})",
+                  f"rtrim{bit} trim{bit}_source trim{bit} {TRIM_OHMS}"]
+    lines += ["", "* macro and logic",
+              f"xanalog clk pd trim0 trim1 trim2 trim3 {sel} chop rst_int bs VDD 0 padtempadc_analog",
+              f"xlogic clk pd bs {sel} chop rst_int {codes} valid VDDL 0 padtempadc_logic vddl={{vdd}}", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saves),
+              f"option {OPTIONS}",
+              f"tran 10n {stop:.6e} 0 {STEP_MAX:g}",
+              *[f"let {name} = {value}" for name, value in lets.items() if name != value],
+              f"wrdata {table} " + " ".join(lets),
+              "rusage totcputime", ".endc", ".end"]
+    return lines

@@ -1,0 +1,47 @@
+"""Wake bench"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import macro_deck  # noqa: E402
+from measure import trim, wake  # noqa: E402
+
+# pd falls 10 ns after one rising edge, and 1 us before another
+RELEASES = {"after_edge": macro_deck.FIRST_EDGE + macro_deck.PERIOD + 10e-9,
+            "before_edge": macro_deck.FIRST_EDGE + 2 * macro_deck.PERIOD - 1e-6}
+AFTER_RELEASE = 6 * macro_deck.PERIOD
+MASTER = "@m.xanalog.xdist.xmni.msky130_fd_pr__nfet_01v8[id]"
+SAVES = ["pd", "xanalog.xmod.rst", MASTER]
+LETS = {"master": MASTER, "rst": "v(xanalog.xmod.rst)", "pd": "pd"}
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+
+    # Trim at 1.8 V and 35 C, as a part is trimmed
+    print("wake: searching the trim code at 1.8 V and 35 C", file=sys.stderr, flush=True)
+    code, _ = trim.find_trim_code(header, netlist, workdir)
+
+    # Release pd at each point of the clock
+    for case, release in RELEASES.items():
+        print(f"wake: {case}: pd falls at {release * 1e6:.3f} us, trim code {code}", file=sys.stderr, flush=True)
+        deck = workdir / f"wake_{case}.sp"
+        lines = macro_deck.deck_lines(header, netlist, workdir, code, release, release + AFTER_RELEASE,
+                                      SAVES, LETS, f"wake_{case}.txt")
+        deck.write_text("\n".join(lines) + "\n")
+        trim.read_values(trim.run_ngspice(deck, workdir), [])
+
+    wake.main(workdir)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"wake: failed: {error}", file=sys.stderr)
+        sys.exit(1)

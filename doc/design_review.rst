@@ -1,0 +1,162 @@
+Design review
+=============
+
+The faults found in the plan, by the names of the design review of the plan, with
+the fix that the design carries and the test or run that covers each. "Schematic"
+means a transistor run of the xschem schematics; no block is drawn yet, so no row
+has been run on an extracted layout. Where a test comes later it says so.
+
+First review (DR1 to DR14)
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR1
+     - Only the moving units reach the summing node, so ota1's offset charge
+       follows the bitstream and chopping leaves up to 8 LSB per 5 mV near
+       μ = 0.5.
+     - serious
+     - All 13 top plates reach the summing node in every phi2; bs acts only on
+       the bus switches through gates in phase_gen (sw_int1, phase_gen).
+     - Schematic: the int1_chop bench (row int1_chop_offset) runs int1 with a
+       mismatch sample that gives ota1 about 6.5 mV of offset against the matched
+       run. The model bench (temperature_error_mismatch) and the model test that
+       sweeps μ from 0.48 to 0.51 come with the model, which is not built yet
+       (pending).
+   * - DR2
+     - The stale reset-cycle bit is summed into D, about 15 LSB at μ = 0.5.
+     - serious
+     - D sums the bits registered at E1 to E130 with weights 130 to 1; code is
+       written after E130 (padtempadc_ctrl).
+     - Logic test (``make test-logic``) feeds known 130-bit sequences with a
+       stale bit of both values and checks D and code; the conv bench checks
+       that the logic's code equals the decimation of the transistor bits, and
+       conversion_tt judges the code.
+   * - DR3
+     - The first conversion starts before the bias settles, and a figure that
+       takes the later of two times still passes.
+     - serious
+     - Bias settles within 2% in 3.5 to 5 us after a pd release (bias_core,
+       bias_dist), far inside the 2T wait.
+     - Schematic: the wake bench releases pd 10 ns after and 1 us before a rising
+       edge, and prints ready_us only when the master bias is within 2% before
+       rst_int ends (row wake).
+   * - DR4
+     - The first conversion after wake starts with both common-mode loops
+       unsettled.
+     - serious
+     - cmfb1 and cmfb2 preset their capacitors to the operating voltage while
+       rst is high. vcm_gen sources up to 1 uA, so vcm reaches VDD/2 during the
+       wait although the reset ties the OTAs' summing nodes and outputs to it
+       (see the design notes).
+     - Schematic: the conv bench converts the first conversion after a pd
+       release (conversion_tt at typical; conversion at every corner).
+   * - DR5
+     - The logic's leakage lies outside the analog power-down row.
+     - serious
+     - The logic is kept small (57 flip-flops, 548 cells); xor3 and xnor3 cells
+       are kept out of synthesis for their leakage. Its leakage is reported
+       beside the analog row; gating the logic's supply is a later mode.
+     - The synthesised netlist's leakage from OpenSTA is about 4.9 uW at
+       ff_100C_1v95 (about 2.5 uA, above the review's estimate); the flow
+       bench that reports the hardened logic's leakage is not built yet
+       (pending, the flow).
+   * - DR6
+     - A trim search at each point's own supply picks a code that no part has.
+     - serious
+     - The trim bench searches at 1.8 V and 35 C, keeps that code and prints
+       the error at the point's own supply; the trim steps are about 5%.
+     - Schematic: bias_trim and bias_trim_mismatch as locked.
+   * - DR7
+     - Drivers and complements were left out of the power-down budget.
+     - serious
+     - In place of a gated supply, pd drives every phase, bus and reset line to
+       its open state and the drivers use pfet_01v8 with L = 0.5, which leaks
+       about 3 pA at ff, 70 C against about 2 nA at L = 0.15; the benches'
+       stand-ins for the logic's output cells run from the logic's own supply.
+       See the design notes.
+     - Schematic: the pd bench runs a transient with pd high until the current
+       settles and prints the analog supply's current (row powerdown_current).
+   * - DR8
+     - Faults that rerun the conversion would blow CI's time.
+     - serious
+     - Planted circuit faults aim at block rows (startup, int1_chop_offset),
+       never at conv; the conv bench sets its minutes.
+     - The README records each bench's CPU time from the CI run.
+   * - DR9
+     - PMOS thresholds leave no room for ordinary cascodes at the slow corner.
+     - serious
+     - lvt mirrors with low-voltage cascodes in bias_dist, no PMOS cascode in
+       bias_core.
+     - Schematic: the trim bench prints each stack's VSD margin and IE2/IE1;
+       ``make bias-crossings`` runs ss at 70 C and ff at 0 C, 1.62 V outside CI.
+   * - DR10
+     - round(2048·D/8515) wraps to 0 for D from 8513 to 8515.
+     - minor
+     - code saturates at 2047.
+     - Logic test checks every D from 0 to 8515.
+   * - DR11
+     - Alternate conversions start in opposite chopper states.
+     - minor
+     - chop follows + − − + and restarts with the pointer in each reset cycle.
+     - Logic test checks chop and the pointer over two consecutive conversions.
+   * - DR12
+     - Powering up with pd low leaves the logic unreset.
+     - minor
+     - Illegal states return to the wait state; the datasheet asks for pd high
+       while VDD ramps.
+     - Logic test starts from random states with pd low and expects a full
+       conversion within two conversion times.
+   * - DR13
+     - The expected μ and LSB assumed ideal diodes; the unit capacitor was
+       unsized.
+     - minor
+     - Cu of 8 x 8 um (about 128 fF) and Cint of 5 units, from a behavioural
+       run of the loop.
+     - Schematic: the conv bench prints x1's peak. The noise bench (stretch) is
+       not built yet (pending).
+   * - DR14
+     - The conversion power could not include the logic.
+     - minor
+     - power_uw adds OpenSTA's estimate from the conversion's own bits on the
+       synthesised netlist, printed apart as an estimate.
+     - Schematic and OpenSTA: conversion_power, with each part printed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R2-1
+     - sel, chop and rst_int change on the clock edge that ends phi2 with no
+       defined order; if sel reaches a unit before its top plate leaves the
+       summing node, part of a step stays in int1.
+     - serious
+     - phase_gen latches sel, chop and rst_int, and opens the latches about
+       50 ns after phi2d has fallen (and so after phi2 has opened the top
+       plates) and closes them before phi1 rises. The order is in the timing
+       table of the blocks document.
+     - Schematic: the phase_gen bench (row control_order, at least 20 ns on
+       each side) measures each change against phi2d falling and phi1 rising.
+   * - R2-2
+     - No transistor run gives ota1 an offset, so a chopper that does not work
+       passes every row.
+     - serious
+     - A short transistor run of int1 with a fixed mismatch sample.
+     - Schematic: int1_chop (row int1_chop_offset, at most 1 LSB of
+       ramp-weighted charge against the matched run); the planted fault
+       int1_chopper_stuck must fail it.
