@@ -26,28 +26,8 @@ def progress(text):
     print(f"conv: {text}", file=sys.stderr, flush=True)
 
 
-def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    started = time.time()
-
-    # Trim at 1.8 V and 35 C, as a part is trimmed
-    progress("searching the trim code at 1.8 V and 35 C")
-    code, _ = trim.find_trim_code(header, netlist, workdir)
-    progress(f"trim code {code}")
-
-    # Sensor point at this corner with that code
-    point = trim.sensor_point(header, netlist, workdir, code, vdd, temp)
-    ideal = conversion.ideal_code(point["ve1"], point["ve2"])
-    progress(f"sensor: ve1 {point['ve1']:.5f} V, ve2 {point['ve2']:.5f} V, ideal code {ideal:.2f}")
-
-    # Whole macro from a pd release through the first conversion
-    deck = workdir / "conversion.sp"
-    deck.write_text("\n".join(macro_deck.deck_lines(header, netlist, workdir, code, RELEASE, STOP, SAVES, LETS,
-                                                    "conversion.txt")) + "\n")
-    progress(f"simulating {STOP * 1e3:.2f} ms of the whole macro")
-    trim.read_values(trim.run_ngspice(deck, workdir), [])
+def evaluate(workdir, vdd):
+    """Code, x1's peak and power of the conversion that workdir/conversion.txt holds."""
     table = conversion.read_table(workdir / "conversion.txt", list(LETS))
 
     # Edges, bits and the code that the logic wrote
@@ -70,19 +50,45 @@ def main():
                       f"release_ns {RELEASE * 1e9:.6f}\nbits {' '.join(map(str, bits[:conversion.CYCLES + 1]))}\n")
     sta_uw = logic_power.logic_power(str(record), folder=str(workdir / "logic_power"))
     x1_peak = conversion.peak_difference(table, "x1p", "x1n", edges[0], stop)
+    return {"code": code_out, "x1_peak": x1_peak, "analog_uw": analog_uw, "cells_uw": cells_uw, "sta_uw": sta_uw}
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    started = time.time()
+
+    # Trim at 1.8 V and 35 C, as a part is trimmed
+    progress("searching the trim code at 1.8 V and 35 C")
+    code, _ = trim.find_trim_code(header, netlist, workdir)
+    progress(f"trim code {code}")
+
+    # Sensor point at this corner with that code
+    point = trim.sensor_point(header, netlist, workdir, code, vdd, temp)
+    ideal = conversion.ideal_code(point["ve1"], point["ve2"])
+    progress(f"sensor: ve1 {point['ve1']:.5f} V, ve2 {point['ve2']:.5f} V, ideal code {ideal:.2f}")
+
+    # Whole macro from a pd release through the first conversion
+    deck = workdir / "conversion.sp"
+    deck.write_text("\n".join(macro_deck.deck_lines(header, netlist, workdir, code, RELEASE, STOP, SAVES, LETS,
+                                                    "conversion.txt")) + "\n")
+    progress(f"simulating {STOP * 1e3:.2f} ms of the whole macro")
+    trim.read_values(trim.run_ngspice(deck, workdir), [])
+    figures = evaluate(workdir, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"trim_code = {code}")
     print(f"ve1_v = {point['ve1']:.6f}")
     print(f"ve2_v = {point['ve2']:.6f}")
-    print(f"code = {code_out}")
+    print(f"code = {figures['code']}")
     print(f"code_ideal = {ideal:.3f}")
-    print(f"code_error_lsb = {abs(code_out - ideal):.3f}")
-    print(f"x1_peak_v = {x1_peak:.4f}")
-    print(f"analog_power_uw = {analog_uw:.3f}")
-    print(f"logic_cells_power_uw = {cells_uw:.4f}")
-    print(f"logic_sta_power_uw = {sta_uw:.4f}")
-    print(f"power_uw = {analog_uw + cells_uw + sta_uw:.3f}")
+    print(f"code_error_lsb = {abs(figures['code'] - ideal):.3f}")
+    print(f"x1_peak_v = {figures['x1_peak']:.4f}")
+    print(f"analog_power_uw = {figures['analog_uw']:.3f}")
+    print(f"logic_cells_power_uw = {figures['cells_uw']:.4f}")
+    print(f"logic_sta_power_uw = {figures['sta_uw']:.4f}")
+    print(f"power_uw = {figures['analog_uw'] + figures['cells_uw'] + figures['sta_uw']:.3f}")
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     progress(f"done in {(time.time() - started) / 60:.1f} minutes of wall time")
 

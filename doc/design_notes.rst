@@ -28,6 +28,31 @@ vcm held near 0 V through the reset
   switches carry about 12 nA. The cost is about 1.6 uW at 1.8 V; a start-up
   boost that is off once vcm is up would save most of it.
 
+Conversion slower than its CPU budget
+  Cause: a whole-macro cycle takes about 570 accepted time points and about
+  3,800 Newton iterations, clustered in the first microsecond after each clock
+  edge (the clock and logic edges, the bus and top-plate switches, the
+  comparator), and each iteration loads about 560 BSIM4 devices. With Gear at
+  reltol 1e-4 and 50 ns steps a conversion would take about an hour of one
+  core. Runs of the first ten cycles (450 us) compared the settings: Gear at
+  1e-3 with 1 us steps halved the iterations but moved x1 by 4.4 mV in the
+  first integration; trapezoidal integration at 1e-3 stayed within 0.2 mV of
+  the Gear 1e-4 reference with the same bits and 40% of its iterations;
+  trapezoidal at 2e-3 gave a different bit sequence and was rejected. The conv
+  and wake benches use trapezoidal integration at 1e-3. A conversion still
+  takes about 45 minutes of one core, over the 20-minute budget of the design
+  review (DR8); it is recorded in the pending list.
+
+Open: x1 runs to the rail in a few cycles
+  Seen in the conv bench at tt (470 to 513 us) and ff (the last cycle): at the
+  start of a phi2 x1 jumps by about half a volt, then ota1 slews steadily to
+  its rail and stays there until the chopper changes state at the next rising
+  edge, when x1 comes back near where the charge balance puts it. e1 dips to
+  about 0.12 V at the same moment. The tt code still lands 0.38 LSB from the
+  ideal code, but x1's peak is 1.77 V against the 0.4 V that the loop should
+  keep. The cause is not found yet; the conversion errors at ss (6.6 LSB) and
+  ff (4.1 LSB) may share it. It stays on the pending list.
+
 Bias
 ----
 
@@ -107,15 +132,15 @@ Power-down without a gated supply
   switch can close and no node is left to float; the pd bench measures the
   analog supply with the clock running.
 
-Phase delays need a bounded time step
-  Cause: early conversion runs with a 100 or 200 ns largest step in the
-  transient misplaced the phase generator's RC delays and the latch windows.
-  Fix: the benches that run the phase generator bound the step (conv at 50 ns).
-  A later comparison of the phase_gen bench with 20 ns and 1 us largest steps
-  gave order margins within 3 ns of each other, after the metastable-latch
-  start above was removed, so the earlier failure may have come from that start
-  rather than from the step; the conv bench keeps the bound until a run shows
-  otherwise.
+Latch windows misplaced with long time steps
+  Cause: early conversion runs with a 100 or 200 ns largest step misplaced the
+  phase generator's RC delays and latch windows, and the benches were bounded
+  to 50 ns. A later comparison of the phase_gen bench with 20 ns and 1 us
+  largest steps gave order margins within 3 ns of each other once the
+  metastable-latch start above was removed, so the earlier failure most likely
+  came from that start. Fix: the .ic start in the phase_gen bench; the conv and
+  wake benches now take steps of up to 1 us (see the note on CPU time under
+  Macro).
 
 First integrator and its OTAs
 -----------------------------

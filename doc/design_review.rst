@@ -88,8 +88,10 @@ First review (DR1 to DR14)
      - Faults that rerun the conversion would blow CI's time.
      - serious
      - Planted circuit faults aim at block rows (startup, int1_chop_offset),
-       never at conv; the conv bench sets its minutes.
-     - The README records each bench's CPU time from the CI run.
+       never at conv; the conv bench sets its minutes (75).
+     - The README records each bench's CPU time from the CI run. A
+       conversion takes about 45 minutes of one core, over the 20-minute aim;
+       this is open on the pending list.
    * - DR9
      - PMOS thresholds leave no room for ordinary cascodes at the slow corner.
      - serious

@@ -50,9 +50,12 @@ def read_table(path, names):
         except (IndexError, ValueError):
             raise MeasurementError(f"{path}: column {name} has a short or garbled row") from None
     time = table["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasurementError(f"{path}: time does not increase")
-    return table
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasurementError(f"{path}: time goes backwards")
+
+    # Keep the later of two rows that print the same time (a breakpoint's two sides)
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    return {name: [column[index] for index in keep] for name, column in table.items()}
 
 
 def crossings(time, values, level, rising):

@@ -154,6 +154,25 @@ class Table(unittest.TestCase):
         finally:
             os.unlink(file.name)
 
+    def test_repeated_time_keeps_the_later_row(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
+            file.write("time clk bs\n0 0 0\n1e-9 0 0.2\n1e-9 1.8 1.6\n2e-9 1.8 1.8\n")
+        try:
+            table = conversion.read_table(file.name, ["clk", "bs"])
+            self.assertEqual(table["time"], [0.0, 1e-9, 2e-9])
+            self.assertEqual(table["bs"], [0.0, 1.6, 1.8])
+        finally:
+            os.unlink(file.name)
+
+    def test_time_going_backwards_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
+            file.write("time clk bs\n0 0 0\n2e-9 1.8 1.8\n1e-9 0 0\n")
+        try:
+            with self.assertRaises(conversion.MeasurementError):
+                conversion.read_table(file.name, ["clk", "bs"])
+        finally:
+            os.unlink(file.name)
+
     def test_empty_file_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
             pass

@@ -39,6 +39,19 @@ does not exist yet. The run that made each figure is named beside it.
 
 RESULTS_TABLE
 
+The reference is also started at the lowest and highest trim codes by
+`make bias-startup-codes` (startup bench, schematic, supply ramp from 0 V), which
+is outside CI. Its last run gave these master currents after the ramp:
+
+| Corner | trim 0000 | trim 1111 |
+|---|---|---|
+| tt, 1.8 V, 27 C | 163.7 nA | 343.4 nA |
+| ss, 1.62 V, 0 C | 129.0 nA | 271.2 nA |
+| ff, 1.98 V, 70 C | 220.3 nA | 461.9 nA |
+
+All six start, above the startup row's 125 nA; the ss corner at code 0000 has
+the least room.
+
 The rows that are not met, and every part not built yet, are listed with their
 figures and reasons in `signoff/pending`, which CI prints.
 
