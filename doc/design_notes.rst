@@ -40,18 +40,33 @@ Conversion slower than its CPU budget
   the Gear 1e-4 reference with the same bits and 40% of its iterations;
   trapezoidal at 2e-3 gave a different bit sequence and was rejected. The conv
   and wake benches use trapezoidal integration at 1e-3. A conversion still
-  takes about 45 minutes of one core, over the 20-minute budget of the design
-  review (DR8); it is recorded in the pending list.
+  takes about 40 minutes of one core alone and 56 to 65 minutes in the CI run,
+  over the 20-minute budget of the design review (DR8); it is recorded in the
+  pending list.
 
 Open: x1 runs to the rail in a few cycles
   Seen in the conv bench at tt (470 to 513 us) and ff (the last cycle): at the
   start of a phi2 x1 jumps by about half a volt, then ota1 slews steadily to
   its rail and stays there until the chopper changes state at the next rising
   edge, when x1 comes back near where the charge balance puts it. e1 dips to
-  about 0.12 V at the same moment. The tt code still lands 0.38 LSB from the
-  ideal code, but x1's peak is 1.77 V against the 0.4 V that the loop should
-  keep. The cause is not found yet; the conversion errors at ss (6.6 LSB) and
-  ff (4.1 LSB) may share it. It stays on the pending list.
+  about 0.12 V at the same moment. The result depends on it and on small
+  numerical differences: the same tt deck gave code 990 (0.38 LSB from the
+  ideal code, x1 peak 1.77 V) when run outside signoff and code 1003 (12.6 LSB,
+  x1 peak 1.73 V) in the CI run, and ss and ff gave 6.6 and 4.1 LSB outside
+  signoff against 2.56 and 2.94 LSB in CI. The two runs differ only in the
+  ngspice start-up settings (.spiceinit), so the loop is close to an edge
+  where a tiny difference changes the bits. The cause is not found yet; it
+  stays on the pending list with conversion_tt and conversion.
+
+Open: rst drops for 80 ns at ff after a release
+  Seen in the wake bench at ff, 1.98 V, 70 C with pd released 10 ns after a
+  rising edge: the latched rst falls at 86.16 us and rises again at 86.24 us,
+  in the latch window after the second edge, while the logic holds rst_int
+  high; the integrators are released from reset only at 147.27 us. The wake
+  figure times the first fall, so at ff it reads 62.2 us where the first
+  integration proper begins 91.7 us after the release (both within the 100 us
+  row). tt and ss show no such drop. The cause is not found yet; it stays on
+  the pending list.
 
 Bias
 ----
@@ -172,8 +187,9 @@ Logic
 -----
 
 Logic leakage above the review's estimate
-  The synthesised padtempadc_ctrl (57 flip-flops, 548 cells) leaks about
-  4.9 uW at ff_100C_1v95 by OpenSTA, about 2.5 uA, against the review's 0.1 to
+  The synthesised padtempadc_ctrl (57 flip-flops, 548 cells) leaks
+  4.72 uW at ff_100C_1v95 by OpenSTA (the tt conversion's activity on that
+  corner's Liberty), about 2.4 uA, against the review's 0.1 to
   0.4 uA at 70 C. xor3 and xnor3 cells, which leak about six times an xnor2, are
   kept out of synthesis. The figure is reported beside the analog power-down row
   (DR5); a gated logic supply is a later mode.

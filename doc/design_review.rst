@@ -64,8 +64,8 @@ First review (DR1 to DR14)
      - The logic is kept small (57 flip-flops, 548 cells); xor3 and xnor3 cells
        are kept out of synthesis for their leakage. Its leakage is reported
        beside the analog row; gating the logic's supply is a later mode.
-     - The synthesised netlist's leakage from OpenSTA is about 4.9 uW at
-       ff_100C_1v95 (about 2.5 uA, above the review's estimate); the flow
+     - The synthesised netlist's leakage from OpenSTA is 4.72 uW at
+       ff_100C_1v95 (about 2.4 uA, above the review's estimate); the flow
        bench that reports the hardened logic's leakage is not built yet
        (pending, the flow).
    * - DR6
@@ -90,7 +90,8 @@ First review (DR1 to DR14)
      - Planted circuit faults aim at block rows (startup, int1_chop_offset),
        never at conv; the conv bench sets its minutes (75).
      - The README records each bench's CPU time from the CI run. A
-       conversion takes about 45 minutes of one core, over the 20-minute aim;
+       conversion takes 56 to 65 minutes of one core in the CI run, over the
+       20-minute aim;
        this is open on the pending list.
    * - DR9
      - PMOS thresholds leave no room for ordinary cascodes at the slow corner.

@@ -37,7 +37,47 @@ with the kit's models, junction areas and the estimated wire loads of `spice/`;
 no block is drawn yet, so none comes from an extracted layout, and the model
 does not exist yet. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+All figures are from the CI run of `signoff run signoff/padtempadc.toml` on
+commit 73e6ffa unless the row says otherwise, at the corners tt (1.8 V, 27 C),
+ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
+
+| Row | Limit | Result | Bench | Source |
+|---|---|---|---|---|
+| conversion_tt | at most 2 LSB | **12.6 LSB: not met** (code 1003, ideal 990.38); a run of the same deck outside signoff gave 990 (0.38 LSB) | conv | schematic |
+| conversion | at most 3 LSB | **tt 12.6: not met**, ss 2.56, ff 2.94 | conv | schematic |
+| conversion_power | at most 20 uW | 12.51 uW at tt: analog 12.32, logic output cells 0.0013, logic by OpenSTA 0.189 (an estimate) | conv | schematic, OpenSTA |
+| powerdown_current | at most 100 nA | 5.5 nA at ff | pd | schematic |
+| wake | at most 100 us | tt 91.8, ss 91.9, ff 62.2 (see rst_glitch on the pending list) | wake | schematic |
+| bias_trim | within 4% | worst 2.21% (ff, 1.98 V) | trim | schematic |
+| bias_trim_mismatch | within 4% | worst 3.24% (ss, 1.62 V, sample 2) | trim | schematic |
+| ota1_phase_margin | at least 55 deg | 69.3 to 73.0 deg; the row asks for the extracted layout, which is not drawn yet | ota1 | schematic |
+| ota1_cm_phase_margin | at least 45 deg | 79.4 to 80.4 deg | ota1 | schematic |
+| ota2_phase_margin | at least 55 deg | 79.9 to 81.5 deg | ota2 | schematic |
+| ota2_cm_phase_margin | at least 45 deg | 71.2 to 73.7 deg | ota2 | schematic |
+| startup | at least 125 nA | 191.7 (ss) to 327.0 nA (ff) | startup | schematic |
+| logic_reset | 0 unknown outputs | 0 | logic | RTL and synthesised netlist in Icarus |
+| ota1_gain (project) | at least 75 dB | 84.9 to 85.6 dB | ota1 | schematic |
+| int1_chop_offset (project) | at most 1 LSB | 0.04 and 0.42 LSB (sample 2 gives ota1 6.45 mV of offset) | int1_chop | schematic |
+| control_order (project) | at least 20 ns | 37.6 (ff) to 70.7 ns (ss) | phase_gen | schematic |
+| agreement, temperature_error, temperature_error_mismatch, logic_bench, flow rows | | not built yet | | |
+
+The conversion is not yet right. x1's peak (DR13) is 1.73 V at tt, where the loop
+should keep it near 0.4 V, because ota1 slews to its rail in a few cycles; the
+code then depends on small numerical differences between runs of the same deck.
+This is open on the pending list (conversion_tt, conversion, x1_swing) and in the
+design notes. Beside the analog power-down current, note
+the logic's leakage: 4.72 uW at ff_100C_1v95 (about 2.4 uA), from OpenSTA on the
+synthesised netlist with that corner's Liberty and the tt conversion's activity,
+run outside CI with `measure/logic_power.py` (an estimate; the hardened logic's
+figure comes with the flow, DR5).
+
+![Transistor conversion at tt](doc/plots/conversion_tt.png)
+
+![Ideal code of the schematic sensor](doc/plots/sensor_code.png)
+
+The conversion plot is drawn by `scripts/plot_results.py` from the conv bench's
+record of a run of the same deck at tt outside CI, and the sensor plot from the
+trim bench's points at tt, 1.8 V (schematic).
 
 The reference is also started at the lowest and highest trim codes by
 `make bias-startup-codes` (startup bench, schematic, supply ramp from 0 V), which
@@ -66,7 +106,7 @@ make conv     # builds, runs one transistor conversion at typical, prints code a
 make test     # builds, runs the project's tests and the whole sign-off (what .ci/run calls)
 ```
 
-`make conv` runs the conv bench at tt, 1.8 V, 27 C (about 30 minutes of one core)
+`make conv` runs the conv bench at tt, 1.8 V, 27 C (about 40 minutes of one core)
 and prints the code with its temperature by the fit in `measure/temperature_fit.py`,
 which `scripts/fit_temperature.py` generates from the schematic sensor at the
 typical corner.
@@ -75,8 +115,11 @@ typical corner.
 
 The project needs `signoff`, the sign-off command installed on the CI machine.
 `make test` ends with `signoff run signoff/padtempadc.toml`, whose last line is
-the verdict. Only SIGNOFF PASS is signed off. The project stands at SIGNOFF OPEN:
-every failing item is on the pending list, `signoff/pending`.
+the verdict. Only SIGNOFF PASS is signed off. The CI run of commit 73e6ffa ended
+in SIGNOFF FAIL because conversion_tt missed its limit while it was not on the
+pending list; the pending list now holds it with its figure, so every failing item
+of that run is on the list, `signoff/pending`, and the expected verdict is
+SIGNOFF OPEN. That verdict has not been confirmed by a second CI run.
 
 `signoff/padtempadc.toml` includes the specification's locked rows
 (`signoff/padtempadc.limits.toml`), lists the leaf cells and names the benches.
@@ -88,7 +131,25 @@ summed into the filter.
 
 ## CPU time
 
-CPU_TABLE
+From the CI run of commit 73e6ffa on an 8-core machine. The conv figure is the
+bench's own cpu_minutes; the others are the span of each run's files, one
+ngspice thread a run, with up to eight runs side by side.
+
+| Bench | Runs | Time of one run |
+|---|---|---|
+| conv | 3 corners | 56.1 (ff), 63.0 (tt), 65.1 (ss) min of CPU |
+| wake | 3 corners, two releases each | 5.9 to 7.2 min |
+| pd | ff | 5.8 min |
+| phase_gen | 3 corners | 4.3 to 4.5 min |
+| int1_chop | 2 mismatch samples at tt | 5.4 and 5.8 min |
+| trim | 3 corners x 3 supplies, nominal and 8 samples (81 runs) | 0.1 to 0.2 min |
+| ota1, ota2, startup | 3 corners each | under 0.2 min |
+| logic | once | under 0.1 min |
+| faults | 3 planted faults | 4.1 min in all |
+
+The whole of .ci/run took 71.8 minutes of wall time and 259 minutes of CPU, over
+the 45-minute aim; the conversions set that time, and a conversion alone takes
+about 40 minutes of one core against an aim of 20 (both on the pending list).
 
 ## Layout of the project
 
