@@ -70,11 +70,8 @@ def main():
     progress(f"sensor: ve1 {point['ve1']:.5f} V, ve2 {point['ve2']:.5f} V, ideal code {ideal:.2f}")
 
     # Whole macro from a pd release through the first conversion
-    deck = workdir / "conversion.sp"
-    deck.write_text("\n".join(macro_deck.deck_lines(header, netlist, workdir, code, RELEASE, STOP, SAVES, LETS,
-                                                    "conversion.txt")) + "\n")
     progress(f"simulating {STOP * 1e3:.2f} ms of the whole macro")
-    trim.read_values(trim.run_ngspice(deck, workdir), [])
+    macro_deck.simulate(header, netlist, workdir, code, RELEASE, STOP, SAVES, LETS, "conversion")
     figures = evaluate(workdir, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 

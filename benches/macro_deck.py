@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from measure import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 1 / 32768
@@ -58,3 +60,11 @@ def deck_lines(header, netlist, workdir, code, release, stop, saves, lets, table
               f"wrdata {table} " + " ".join(lets),
               "rusage totcputime", ".endc", ".end"]
     return lines
+
+
+def simulate(header, netlist, workdir, code, release, stop, saves, lets, name):
+    """Write the deck as workdir/name.sp, run it and fail on any error that its log shows."""
+    deck = Path(workdir) / f"{name}.sp"
+    deck.write_text("\n".join(deck_lines(header, netlist, workdir, code, release, stop, saves, lets,
+                                          f"{name}.txt")) + "\n")
+    trim.read_values(trim.run_ngspice(deck, workdir), [])

@@ -30,11 +30,8 @@ def main():
     # Release pd at each point of the clock
     for case, release in RELEASES.items():
         print(f"wake: {case}: pd falls at {release * 1e6:.3f} us, trim code {code}", file=sys.stderr, flush=True)
-        deck = workdir / f"wake_{case}.sp"
-        lines = macro_deck.deck_lines(header, netlist, workdir, code, release, release + AFTER_RELEASE,
-                                      SAVES, LETS, f"wake_{case}.txt")
-        deck.write_text("\n".join(lines) + "\n")
-        trim.read_values(trim.run_ngspice(deck, workdir), [])
+        macro_deck.simulate(header, netlist, workdir, code, release, release + AFTER_RELEASE,
+                            SAVES, LETS, f"wake_{case}")
 
     wake.main(workdir)
 

@@ -136,6 +136,14 @@ class Code(unittest.TestCase):
 
 
 class Table(unittest.TestCase):
+    def read_text(self, text, names):
+        """read_table on a temporary file that holds text."""
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "table.txt")
+            with open(path, "w") as file:
+                file.write(text)
+            return conversion.read_table(path, names)
+
     def test_reads_named_columns(self):
         table = conversion.read_table(os.path.join(CASES, "conversion_table.txt"), ["clk", "bs"])
         self.assertEqual(table["time"], [0.0, 1e-9, 2e-9])
@@ -146,41 +154,21 @@ class Table(unittest.TestCase):
             conversion.read_table(os.path.join(CASES, "conversion_table.txt"), ["valid"])
 
     def test_garbled_row_fails(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
-            file.write("time clk bs\n0 0 0\n1e-9 1.8 x\n")
-        try:
-            with self.assertRaises(conversion.MeasurementError):
-                conversion.read_table(file.name, ["clk", "bs"])
-        finally:
-            os.unlink(file.name)
+        with self.assertRaises(conversion.MeasurementError):
+            self.read_text("time clk bs\n0 0 0\n1e-9 1.8 x\n", ["clk", "bs"])
 
     def test_repeated_time_keeps_the_later_row(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
-            file.write("time clk bs\n0 0 0\n1e-9 0 0.2\n1e-9 1.8 1.6\n2e-9 1.8 1.8\n")
-        try:
-            table = conversion.read_table(file.name, ["clk", "bs"])
-            self.assertEqual(table["time"], [0.0, 1e-9, 2e-9])
-            self.assertEqual(table["bs"], [0.0, 1.6, 1.8])
-        finally:
-            os.unlink(file.name)
+        table = self.read_text("time clk bs\n0 0 0\n1e-9 0 0.2\n1e-9 1.8 1.6\n2e-9 1.8 1.8\n", ["clk", "bs"])
+        self.assertEqual(table["time"], [0.0, 1e-9, 2e-9])
+        self.assertEqual(table["bs"], [0.0, 1.6, 1.8])
 
     def test_time_going_backwards_fails(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
-            file.write("time clk bs\n0 0 0\n2e-9 1.8 1.8\n1e-9 0 0\n")
-        try:
-            with self.assertRaises(conversion.MeasurementError):
-                conversion.read_table(file.name, ["clk", "bs"])
-        finally:
-            os.unlink(file.name)
+        with self.assertRaises(conversion.MeasurementError):
+            self.read_text("time clk bs\n0 0 0\n2e-9 1.8 1.8\n1e-9 0 0\n", ["clk", "bs"])
 
     def test_empty_file_fails(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as file:
-            pass
-        try:
-            with self.assertRaises(conversion.MeasurementError):
-                conversion.read_table(file.name, ["clk"])
-        finally:
-            os.unlink(file.name)
+        with self.assertRaises(conversion.MeasurementError):
+            self.read_text("", ["clk"])
 
 
 if __name__ == "__main__":
