@@ -14,11 +14,12 @@ from measure import conversion, logic_power, trim  # noqa: E402
 
 RELEASE = 40e-6
 STOP = RELEASE + (3 + conversion.CYCLES + 2) * macro_deck.PERIOD
-SAVES = ["clk", "pd", "rst_int", "bs", "valid", *[f"code{bit}" for bit in range(11)],
-         "xanalog.xmod.x1p", "xanalog.xmod.x1n", "xanalog.e1", "xanalog.e2", "i(vsupply)", "i(vlogic)"]
-LETS = {**{name: name for name in ["clk", "pd", "rst_int", "bs", "valid", *[f"code{bit}" for bit in range(11)]]},
-        "x1p": "v(xanalog.xmod.x1p)", "x1n": "v(xanalog.xmod.x1n)",
-        "e1": "v(xanalog.e1)", "e2": "v(xanalog.e2)",
+LOGIC = ["clk", "pd", "rst_int", "valid", *[f"code{bit}" for bit in range(11)]]
+PROBES = {"x1p": "xanalog.xmod.x1p", "x1n": "xanalog.xmod.x1n", "e1": "xanalog.e1", "e2": "xanalog.e2",
+          "vcm": "xanalog.vcm", "sp": "xanalog.xmod.xint1.sp", "sn": "xanalog.xmod.xint1.sn",
+          "phi1": "xanalog.xmod.phi1", "phi2": "xanalog.xmod.phi2", **macro_deck.LATCH_PROBES}
+SAVES = [*LOGIC, *PROBES.values(), "i(vsupply)", "i(vlogic)"]
+LETS = {**{name: name for name in LOGIC}, **macro_deck.vectors(PROBES),
         "supply": "-i(vsupply)", "logic": "-i(vlogic)"}
 
 
@@ -27,7 +28,7 @@ def progress(text):
 
 
 def evaluate(workdir, vdd):
-    """Code, x1's peak and power of the conversion that workdir/conversion.txt holds."""
+    """Code, sensor voltages, node excursions, latch changes and power of the conversion in workdir."""
     table = conversion.read_table(workdir / "conversion.txt", list(LETS))
 
     # Edges, bits and the code that the logic wrote
@@ -50,7 +51,26 @@ def evaluate(workdir, vdd):
                       f"release_ns {RELEASE * 1e9:.6f}\nbits {' '.join(map(str, bits[:conversion.CYCLES + 1]))}\n")
     sta_uw = logic_power.logic_power(str(record), folder=str(workdir / "logic_power"))
     x1_peak = conversion.peak_difference(table, "x1p", "x1n", edges[0], stop)
-    return {"code": code_out, "x1_peak": x1_peak, "analog_uw": analog_uw, "cells_uw": cells_uw, "sta_uw": sta_uw}
+
+    # Sensor voltages as the array sampled them, at the end of each counted phi1
+    samples = [t for t in conversion.crossings(table["time"], table["phi1"], vdd / 2, False) if edges[0] < t < stop]
+    if len(samples) != conversion.CYCLES:
+        raise conversion.MeasurementError(f"{len(samples)} ends of phi1 between E0 and E130, not {conversion.CYCLES}")
+    ve1, ve2 = (conversion.sampled_mean(table, name, samples) for name in ("e1", "e2"))
+
+    # Summing nodes in phi2 and the lowest emitter lines
+    excursion = conversion.gated_peak(table, ["sp", "sn"], "vcm", "phi2", vdd, edges[0], stop)
+    differential = conversion.gated_peak(table, ["sp"], "sn", "phi2", vdd, edges[0], stop)
+    e1_low, e2_low = (conversion.lowest(table, name, edges[0], stop) for name in ("e1", "e2"))
+
+    # Latch changes without a cause, from the release on
+    changes = conversion.latch_changes(table, macro_deck.LATCHED, vdd, RELEASE)
+    for line, count in changes.items():
+        if count:
+            progress(f"{line} changed {count} times outside its window")
+    return {"code": code_out, "x1_peak": x1_peak, "analog_uw": analog_uw, "cells_uw": cells_uw, "sta_uw": sta_uw,
+            "ve1": ve1, "ve2": ve2, "excursion": excursion, "differential": differential,
+            "e1_low": e1_low, "e2_low": e2_low, "changes": sum(changes.values())}
 
 
 def main():
@@ -64,24 +84,34 @@ def main():
     code, _ = trim.find_trim_code(header, netlist, workdir)
     progress(f"trim code {code}")
 
-    # Sensor point at this corner with that code
+    # Sensor point at this corner with that code, unloaded
     point = trim.sensor_point(header, netlist, workdir, code, vdd, temp)
-    ideal = conversion.ideal_code(point["ve1"], point["ve2"])
-    progress(f"sensor: ve1 {point['ve1']:.5f} V, ve2 {point['ve2']:.5f} V, ideal code {ideal:.2f}")
+    ideal_dc = conversion.ideal_code(point["ve1"], point["ve2"])
+    progress(f"sensor: ve1 {point['ve1']:.5f} V, ve2 {point['ve2']:.5f} V, unloaded ideal code {ideal_dc:.2f}")
 
     # Whole macro from a pd release through the first conversion
     progress(f"simulating {STOP * 1e3:.2f} ms of the whole macro")
     macro_deck.simulate(header, netlist, workdir, code, RELEASE, STOP, SAVES, LETS, "conversion")
     figures = evaluate(workdir, vdd)
+    ideal = conversion.ideal_code(figures["ve1"], figures["ve2"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"trim_code = {code}")
-    print(f"ve1_v = {point['ve1']:.6f}")
-    print(f"ve2_v = {point['ve2']:.6f}")
+    print(f"ve1_v = {figures['ve1']:.6f}")
+    print(f"ve2_v = {figures['ve2']:.6f}")
+    print(f"ve1_unloaded_v = {point['ve1']:.6f}")
+    print(f"ve2_unloaded_v = {point['ve2']:.6f}")
     print(f"code = {figures['code']}")
     print(f"code_ideal = {ideal:.3f}")
+    print(f"code_ideal_unloaded = {ideal_dc:.3f}")
+    print(f"sensor_loading_lsb = {ideal_dc - ideal:.3f}")
     print(f"code_error_lsb = {abs(figures['code'] - ideal):.3f}")
     print(f"x1_peak_v = {figures['x1_peak']:.4f}")
+    print(f"summing_excursion_mv = {figures['excursion'] * 1e3:.2f}")
+    print(f"summing_differential_mv = {figures['differential'] * 1e3:.2f}")
+    print(f"e1_lowest_v = {figures['e1_low']:.4f}")
+    print(f"e2_lowest_v = {figures['e2_low']:.4f}")
+    print(f"latch_changes = {figures['changes']}")
     print(f"analog_power_uw = {figures['analog_uw']:.3f}")
     print(f"logic_cells_power_uw = {figures['cells_uw']:.4f}")
     print(f"logic_sta_power_uw = {figures['sta_uw']:.4f}")

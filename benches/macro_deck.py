@@ -14,9 +14,21 @@ SOURCE_OHMS = 1000
 TRIM_OHMS = 10000
 STEP_MAX = 1e-6
 
-# Trapezoidal integration at reltol 1e-3 follows x1 within 0.2 mV of Gear at 1e-4 with
-# 50 ns steps over the first ten cycles, and takes a third of the iterations
-OPTIONS = "method=trap reltol=1e-3"
+# Gear at reltol 1e-4 keeps every latch still between its windows; the comparison
+# with 50 ns steps that chose it is in the design notes
+OPTIONS = "method=gear reltol=1e-4 bypass=1"
+
+# Latched lines of phase_gen, and the nodes that tell when each latch may change
+LATCHED = [*[f"sel{k}" for k in range(13)], "chop", "rst"]
+LATCH_PROBES = {"bs": "bs", "phic": "xanalog.xmod.phic", "en": "xanalog.xmod.xphase.en",
+                "enb": "xanalog.xmod.xphase.enb", "hen": "xanalog.xmod.xphase.hen",
+                "henb": "xanalog.xmod.xphase.henb", "bsh": "xanalog.xmod.xphase.bsh",
+                **{line: f"xanalog.xmod.{line}" for line in LATCHED}}
+
+
+def vectors(probes):
+    """The wrdata vectors for a map of names to nodes, as lets."""
+    return {name: node if node == name else f"v({node})" for name, node in probes.items()}
 
 
 def deck_lines(header, netlist, workdir, code, release, stop, saves, lets, table):

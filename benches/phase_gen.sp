@@ -37,7 +37,7 @@ xmod clk pd e1 e2 vcm iota1 iota2 sel_in0 0 0 0 0 0 0 0 0 0 0 0 0 chop_in rst_in
 set wr_singlescale
 set wr_vecnames
 save xmod.phi1 xmod.phi2d xmod.sel0 xmod.chop xmod.rst
-tran 10n 160u 0 20n
+tran 10n 180u 0 20n
 let phi1 = v(xmod.phi1)
 let phi2d = v(xmod.phi2d)
 let sel0 = v(xmod.sel0)

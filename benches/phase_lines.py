@@ -5,10 +5,12 @@ EDGE = 3e-9
 SOURCE_OHMS = 2000
 
 # Event times within a cycle, from the rising edge of clk
-PHI2_FALL, PHI2D_FALL, LATCH = 50e-9, 150e-9, 250e-9
-PHI1_RISE, PHI1D_RISE = 400e-9, 500e-9
+PHI2_FALL, PHI2D_FALL = 50e-9, 150e-9
+PHI1_RISE, PHI1D_RISE, LATCH = 400e-9, 500e-9, 510e-9
 # From the falling edge of clk
 PHI1_FALL, PHI1D_FALL, PHI2_RISE, PHI2D_RISE = 50e-9, 150e-9, 500e-9, 600e-9
+# A sample switch closes this long after its move switch has opened
+RECLOSE = 10e-9
 
 
 def chop_state(cycle):
@@ -50,30 +52,21 @@ class Lines:
         self._set("phi2", phi2)
         self._set("phi2d", phi2d)
 
-        # Gate the buses with bs as phase_gen does
-        def level(events, time):
-            value = 0
-            for when, new in events:
-                if when <= time:
-                    value = new
-            return value
-
-        def bit_at(time):
-            cycle = int(time // PERIOD)
+        # Gate the buses with the held decision as phase_gen does: a line's sample switch opens
+        # with phi2 only when that line moves, and closes again once its move switch has opened
+        def bit_at(cycle):
             return self.bits[cycle - 1] if 1 <= cycle <= self.cycles else 0
 
-        times = sorted({time for time, _ in phi1d + phi2d})
-        lines = {"dsamp": [], "dmove": [], "vsamp": [], "vmove": []}
-        for time in times:
-            sample, move, bit = level(phi1d, time), level(phi2d, time), bit_at(time)
-            lines["dsamp"].append((time, int(sample or (move and bit))))
-            lines["dmove"].append((time, int(move and not bit)))
-            lines["vsamp"].append((time, int(sample or (move and not bit))))
-            lines["vmove"].append((time, int(move and bit)))
+        lines = {"dsamp": [(0.0, 1)], "dmove": [(0.0, 0)], "vsamp": [(0.0, 1)], "vmove": [(0.0, 0)]}
+        for cycle in range(self.cycles + 1):
+            start = cycle * PERIOD
+            moving = "v" if bit_at(cycle) else "d"
+            lines[moving + "samp"] += [(start + half + PHI2_RISE, 0), (start + PERIOD + PHI2D_FALL + RECLOSE, 1)]
+            lines[moving + "move"] += [(start + half + PHI2D_RISE, 1), (start + PERIOD + PHI2D_FALL, 0)]
         for name, events in lines.items():
             self._set(name, events)
 
-        # Latch sel, chop and rst after phi2d has fallen
+        # Latch sel, chop and rst as phi1d rises
         rst, chop, sel = [(0.0, 1)], [(0.0, 0)], {k: [(0.0, int(k == 0))] for k in range(13)}
         for cycle in range(1, self.cycles + 1):
             when = cycle * PERIOD + LATCH

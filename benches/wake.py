@@ -8,15 +8,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import macro_deck  # noqa: E402
-from measure import trim, wake  # noqa: E402
+from measure import conversion, trim, wake  # noqa: E402
 
 # pd falls 10 ns after one rising edge, and 1 us before another
 RELEASES = {"after_edge": macro_deck.FIRST_EDGE + macro_deck.PERIOD + 10e-9,
             "before_edge": macro_deck.FIRST_EDGE + 2 * macro_deck.PERIOD - 1e-6}
 AFTER_RELEASE = 6 * macro_deck.PERIOD
 MASTER = "@m.xanalog.xdist.xmni.msky130_fd_pr__nfet_01v8[id]"
-SAVES = ["pd", "xanalog.xmod.rst", MASTER]
-LETS = {"master": MASTER, "rst": "v(xanalog.xmod.rst)", "pd": "pd"}
+SAVES = ["pd", MASTER, *macro_deck.LATCH_PROBES.values()]
+LETS = {"master": MASTER, "pd": "pd", **macro_deck.vectors(macro_deck.LATCH_PROBES)}
 
 
 def main():
@@ -35,10 +35,21 @@ def main():
 
     wake.main(workdir)
 
+    # Latch changes without a cause, from each release on
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    changes = 0
+    for case, release in RELEASES.items():
+        table = conversion.read_table(workdir / f"wake_{case}.txt", list(LETS))
+        for line, count in conversion.latch_changes(table, macro_deck.LATCHED, vdd, release).items():
+            if count:
+                print(f"wake: {case}: {line} changed {count} times outside its window", file=sys.stderr)
+            changes += count
+    print(f"latch_changes = {changes}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError) as error:
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"wake: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,9 +13,10 @@ Signal conventions
 
 Every digital control line swings rail to rail. A line named ``NAMEb`` is the
 complement of ``NAME``. While ``pd`` is high, phase_gen holds every phase line,
-bus line and ``rst`` low (their complements high), so every phase, bus, chopper
-and reset switch is open. The ``sel`` lines keep their last value, which only
-chooses the bus of each unit.
+move line and ``rst`` low (their complements high), so every top-plate, move
+and reset switch is open. The two sample lines stay high, which
+ties the bus lines to the emitter lines and VSS, so no bus floats. The ``sel``
+lines keep their last value, which only chooses the bus of each unit.
 
 The differential states are ``x1 = v(x1p) - v(x1n)`` and ``x2 = v(x2p) - v(x2n)``.
 
@@ -56,19 +57,21 @@ top-plate switches always open before the bottom-plate (bus) switches.
      - second phase, delayed
      - int2 bottom plates (to vcm)
    * - ``dsamp``
-     - ``phi1d or (phi2d and bs)``
+     - always, except from ``phi2`` to just after ``dmove`` opens in a cycle
+       with ``bs = 0``
      - ΔVEB buses in their sampling position (P bus on e2, N bus on e1)
    * - ``dmove``
-     - ``phi2d and not bs``
+     - ``phi2d`` in a cycle with ``bs = 0``, and only once ``dsamp`` is low
      - ΔVEB buses moved (P bus on e1, N bus on e2)
    * - ``vsamp``
-     - ``phi1d or (phi2d and not bs)``
+     - always, except from ``phi2`` to just after ``vmove`` opens in a cycle
+       with ``bs = 1``
      - VEB2 buses in their sampling position (P bus on VSS, N bus on e2)
    * - ``vmove``
-     - ``phi2d and bs``
+     - ``phi2d`` in a cycle with ``bs = 1``, and only once ``vsamp`` is low
      - VEB2 buses moved (P bus on e2, N bus on VSS)
    * - ``phic``
-     - from the gap after ``phi1d`` falls until the next rising edge of clk
+     - from ``phi1d`` falling until the next rising edge of clk
      - comparator: evaluates on the rising edge, resets while low
    * - ``sel0`` to ``sel12``
      - latched ``sel[12:0]`` of the logic
@@ -80,32 +83,43 @@ top-plate switches always open before the bottom-plate (bus) switches.
      - latched ``rst_int``
      - integration capacitors shorted, CMFB capacitors preset
 
+The bus lines are decoded from one held copy of the decision. A latch in
+phase_gen follows ``bs`` from the rise of ``phic`` until ``phi2`` rises and
+holds it through ``phi2d``, so a change of ``bs`` at any other time, or a level
+between the rails, cannot move a bus. Only the line that moves leaves its sample
+position: its sample switch opens with ``phi2``, its move switch closes with
+``phi2d``, and each of the two waits for the other to open, so the line is
+never on both. The line that does not move stays on its sample from ``phi1``
+through ``phi2d``, so its units hold the top node while the other line steps.
+
 The logic changes ``sel``, ``chop`` and ``rst_int`` at the rising edge of clk,
-which is also where phi2 ends. phase_gen therefore latches them and updates its
-outputs only after ``phi2d`` has fallen and before ``phi1`` rises, so no unit
-changes its bus while its top plate is still on the summing node. The order
-within a cycle, from the rising edge of clk (phase_gen bench, schematic, typical
-corner):
+which is also where phi2 ends. phase_gen therefore latches them and passes them
+on while ``phi1d`` is high, when every unit samples and no top plate reaches the
+summing node. The order within a cycle (conv bench at tt, 1.8 V, 27 C,
+schematic, the run of the solver comparison in the design notes):
 
 .. list-table::
    :header-rows: 1
 
    * - Event
      - After the rising edge of clk
-   * - ``phi2`` falls: top plates leave the summing nodes
+   * - ``phi2`` falls: top plates leave the summing nodes; ``phic`` falls
      - about 2 ns
-   * - ``phi2d`` falls: bus and bottom-plate switches open
+   * - ``phi2d`` falls: the move switch opens; the sample switch of that line
+       closes 0.9 ns later; ``phi1`` rises
      - about 225 ns
-   * - latches open (a hold-off of about 50 ns after ``phi2d``); ``sel``,
-       ``chop`` and ``rst`` change
-     - about 275 ns
-   * - latches close; ``phi1`` rises
-     - about 445 ns
-   * - ``phi1d`` rises
-     - about 565 ns
-   * - clk falls: ``phi1`` falls, then ``phi1d`` and ``phic``, then ``phi2``
-       and ``phi2d``
-     - half a period; 2, 220, 445 and 560 ns after the falling edge
+   * - ``phi1d`` rises: the latches open, ``sel``, ``chop`` and ``rst`` change
+     - about 343 ns
+   * - clk falls: ``phi1`` falls (the sampling instant of int1)
+     - half a period and about 2 ns
+   * - ``phi1d`` falls: ``phic`` rises, the comparator decides within 4 ns,
+       the held decision follows
+     - half a period and about 225 ns
+   * - ``phi2`` rises: the held decision closes; the sample switch of the
+       line that moves opens
+     - half a period and about 446 ns
+   * - ``phi2d`` rises: the move switch closes
+     - half a period and about 563 ns
 
 Leaf cells
 ----------

@@ -28,45 +28,108 @@ vcm held near 0 V through the reset
   switches carry about 12 nA. The cost is about 1.6 uW at 1.8 V; a start-up
   boost that is off once vcm is up would save most of it.
 
+Latches that changed state with no cause
+  Cause: under trapezoidal integration at reltol 1e-3 with 1 us steps, the
+  comparator's output latch changed state with set and reset both low, in
+  single steps of about 17 ns, and latched lines sat between levels (second
+  review, R1). A bs between the rails in phi2d moved the wrong bus or both,
+  which sent x1 to a rail and made the same deck give codes 990 and 1003.
+  Fix: the whole-macro benches run Gear at reltol 1e-4 with device bypass and
+  steps of at most 1 us. The choice comes from runs of the conv deck through
+  the first 20 cycles after a pd release at tt (schematic, ten runs sharing
+  eight cores, so the seconds compare only roughly), each held against Gear at
+  1e-4 with 50 ns steps: the bits at every edge and x1 just before every edge.
+
+  ======================================  ==========  =======  ====================  ===========
+  Settings                                Iterations  Seconds  Bits                  Largest Δx1
+  ======================================  ==========  =======  ====================  ===========
+  Gear 1e-4, 50 ns (reference)            204,587     629      reference             reference
+  Gear 1e-4, 1 us                         180,352     563      same                  0.0003 mV
+  Gear 1e-4, 1 us, bypass (chosen)        180,213     463      same                  0.029 mV
+  trapezoidal 1e-4, 1 us                  142,774     444      same, 1 latch flip    0.007 mV
+  trapezoidal 1e-4, 1 us, bypass          142,134     370      same, 2 latch flips   0.018 mV
+  ======================================  ==========  =======  ====================  ===========
+
+  Under trapezoidal integration the latch of the held decision flipped while
+  it was closed, with bs steady, about 34 ns before its window opened, and an
+  earlier run of the same comparison, before the emitter lines
+  were decoupled, took different bits within the first 20 cycles under
+  trapezoidal integration, so trapezoidal integration is not used. Raising chgtol to 1e-13
+  or more halved the time points and flipped latches; trtol and itl4 changed
+  nothing.
+
+  The conv and wake benches count every change of bs outside phic and of a
+  latched line outside its window, and the rows conv_latch_changes and
+  wake_latch_changes hold that count at 0.
+
+First decision of a conversion left to the solver
+  Cause: the reset leaves x1 = x2 = 0 exactly, so the decision in the first
+  integration cycle rested on rounding, and runs under different settings took
+  different first packets, which made them impossible to compare bit by bit.
+  Fix: an off NMOS on one regenerative node of the comparator (about 0.4 fF of
+  drain junction) gives the latch a known preference at zero input. In silicon
+  the comparator's random offset, which is far larger, decides instead; the
+  loop does not notice a fraction of a millivolt either way.
+
+Summing nodes that jumped at the start of phi2
+  Cause: between phi1d and phi2d every sample switch was open, so when the
+  pointer unit's bus moved, 0.7 V landed on a top node that no other unit held
+  and the summing node jumped by about 212 mV (second review, R2). Keeping the
+  line that does not move on its sample did not help alone: its units' bottom
+  plates sit on e1 and e2, which the sensor drives with 0.25 and 2 uA, so the
+  step went into the emitter lines instead (e1 fell from 0.643 to 0.423 V) and
+  the summing node still moved by 218 mV. Fix: only the moving line leaves its
+  sample (phase_gen), and each emitter line carries 4 pF of MIM in pnp_pair.
+  The first cycles at tt then give 60 mV from vcm and 101 mV between the
+  summing nodes, e1 dips by 16 mV and is back at its unloaded 0.64326 V by the
+  end of each phi2 (the chosen run of the comparison above). ota1's short-circuit
+  transconductance, from DC sweeps of the differential input at the three
+  corners (outside CI), falls to half at 72 to 84 mV and to a tenth at 143 to
+  167 mV, where its pair has steered all of its tail. The row
+  summing_excursion holds the difference of the summing nodes in phi2 within
+  140 mV, so ota1 may slew briefly at the start of phi2 but never loses its
+  input pair; it then settles linearly within the phase.
+
+Bus decode from a level of bs
+  Cause: the bus lines were NAND gates of phi2d with bs and bsb, so a bs
+  between the rails closed both switches of a line, which shorted e2 to VSS
+  or e1 to e2 (second review, R3). Fix: a latch holds the decision from the
+  rise of phic until phi2 rises, and each line's sample and move switches wait
+  for each other to open. The bus_decode bench holds bs at 0.50, 0.45 and 0.55
+  of the supply through phi2d; the two switches of a line never reach more
+  than a few millivolts together.
+
 Conversion slower than its CPU budget
-  Cause: a whole-macro cycle takes about 570 accepted time points and about
-  3,800 Newton iterations, clustered in the first microsecond after each clock
-  edge (the clock and logic edges, the bus and top-plate switches, the
-  comparator), and each iteration loads about 560 BSIM4 devices. With Gear at
-  reltol 1e-4 and 50 ns steps a conversion would take about an hour of one
-  core. Runs of the first ten cycles (450 us) compared the settings: Gear at
-  1e-3 with 1 us steps halved the iterations but moved x1 by 4.4 mV in the
-  first integration; trapezoidal integration at 1e-3 stayed within 0.2 mV of
-  the Gear 1e-4 reference with the same bits and 40% of its iterations;
-  trapezoidal at 2e-3 gave a different bit sequence and was rejected. The conv
-  and wake benches use trapezoidal integration at 1e-3. A conversion still
-  takes about 40 minutes of one core alone and 56 to 65 minutes in the CI run,
-  over the 20-minute budget of the design review (DR8); it is recorded in the
-  pending list.
+  Cause: a cycle costs about 1,400 accepted time points, almost all in bursts
+  of 120 to 270 points at each switching event, where the solver steps at 5 to
+  20 ps through the driver edges, and each iteration loads about 600 BSIM4
+  devices. Counted on the 20-cycle runs (ngspice rusage and the time points of
+  the saved table, tt): ten events a cycle gave about 1,900 accepted points;
+  moving the latch window into phi1d (the latches then open with an edge that
+  exists anyway) and letting phi1 wait for phi2d alone left seven events and
+  about 1,500 points. Slower edges from the logic's bridges and larger
+  maximum steps changed the iterations by under 1%. Device bypass cuts the
+  load time by about a quarter at the same bits. A conversion still takes
+  34 to 38 minutes of one core (conv bench cpu_minutes at the three corners,
+  with seven other runs beside them), over the 20-minute aim of DR8; it stays
+  on the pending list.
 
-Open: x1 runs to the rail in a few cycles
-  Seen in the conv bench at tt (470 to 513 us) and ff (the last cycle): at the
-  start of a phi2 x1 jumps by about half a volt, then ota1 slews steadily to
-  its rail and stays there until the chopper changes state at the next rising
-  edge, when x1 comes back near where the charge balance puts it. e1 dips to
-  about 0.12 V at the same moment. The result depends on it and on small
-  numerical differences: the same tt deck gave code 990 (0.38 LSB from the
-  ideal code, x1 peak 1.77 V) when run outside signoff and code 1003 (12.6 LSB,
-  x1 peak 1.73 V) in the CI run, and ss and ff gave 6.6 and 4.1 LSB outside
-  signoff against 2.56 and 2.94 LSB in CI. The two runs differ only in the
-  ngspice start-up settings (.spiceinit), so the loop is close to an edge
-  where a tiny difference changes the bits. The cause is not found yet; it
-  stays on the pending list with conversion_tt and conversion.
+x1 at its rail
+  The rail events of the first runs came from R1 and R3 together: a flip of bs
+  in phi2d moved the wrong bus or both, ota1 slewed to its rail and stayed
+  there until the chopper changed state. Under the settings above, with the
+  held decision and the emitter decoupling, x1 peaks at 0.414 V at tt, 0.409 V
+  at ss and 0.379 V at ff, and the codes are 990, 907 and 1123 against ideals
+  of 990.40, 906.60 and 1122.90 (conv bench, schematic, signoff sim at each
+  corner). An earlier run at tt with the held decision and the new bus lines,
+  but before the emitter decoupling and the move of the latch window, under
+  Gear at 1e-4 without bypass, gave code 990 against 989.49 with x1 at 0.488 V and took 60.8
+  minutes of one core.
 
-Open: rst drops for 80 ns at ff after a release
-  Seen in the wake bench at ff, 1.98 V, 70 C with pd released 10 ns after a
-  rising edge: the latched rst falls at 86.16 us and rises again at 86.24 us,
-  in the latch window after the second edge, while the logic holds rst_int
-  high; the integrators are released from reset only at 147.27 us. The wake
-  figure times the first fall, so at ff it reads 62.2 us where the first
-  integration proper begins 91.7 us after the release (both within the 100 us
-  row). tt and ss show no such drop. The cause is not found yet; it stays on
-  the pending list.
+rst drop at ff after a release
+  The latched rst dropped for 80 ns at ff under trapezoidal integration. Under
+  the settings above and with the latch window in phi1d, the wake bench at ff
+  counts no latch change and gives 91.8 us (wake bench, ff, schematic).
 
 Bias
 ----
@@ -120,8 +183,10 @@ Latch window too close to phi2d
   delay mismatch between the latch path and the bus-switch drivers could let a
   unit change its bus before its switch had opened (second review, case 1).
   Fix: a short RC delay (1 MΩ with a 5 x 5 um MIM capacitor, about 50 ns) on
-  phi2d before the enable gate; the phase_gen bench now measures 52 ns after
-  phi2d and 166 ns before phi1.
+  phi2d before the enable gate gave 52 ns after phi2d and 166 ns before phi1.
+  The latches now pass their inputs while phi1d is high instead, which needs
+  no delay of its own (see the note on CPU time under Macro); the phase_gen
+  bench measures about 95 ns after phi2d and 14.9 us before phi1 falls.
 
 Latches at a metastable operating point in a bench
   Cause: the phase_gen bench starts from an operating point with the supply up
@@ -143,9 +208,9 @@ Power-down without a gated supply
   The plan puts phase_gen's drivers in a gated supply with clamps (DR7). With
   L = 0.5 PMOS the drivers leak a few pA each, so a header switch would save
   almost nothing and add its own drop to every edge. phase_gen instead drives
-  every phase, bus and reset line to its open state while pd is high, so no
-  switch can close and no node is left to float; the pd bench measures the
-  analog supply with the clock running.
+  every phase, move and reset line to its open state while pd is high and
+  leaves the sample lines closed, so no bus is left to float; the pd bench
+  measures the analog supply with the clock running.
 
 Latch windows misplaced with long time steps
   Cause: early conversion runs with a 100 or 200 ns largest step misplaced the

@@ -132,8 +132,8 @@ First review (DR1 to DR14)
        synthesised netlist, printed apart as an estimate.
      - Schematic and OpenSTA: conversion_power, with each part printed.
 
-Second review
--------------
+Review of the latched controls and the chopper
+----------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -149,12 +149,11 @@ Second review
        defined order; if sel reaches a unit before its top plate leaves the
        summing node, part of a step stays in int1.
      - serious
-     - phase_gen latches sel, chop and rst_int, and opens the latches about
-       50 ns after phi2d has fallen (and so after phi2 has opened the top
-       plates) and closes them before phi1 rises. The order is in the timing
-       table of the blocks document.
+     - phase_gen latches sel, chop and rst_int and passes them on while phi1d
+       is high, after phi2 and phi2d have opened and well before phi1 ends the
+       sample. The order is in the timing table of the blocks document.
      - Schematic: the phase_gen bench (row control_order, at least 20 ns on
-       each side) measures each change against phi2d falling and phi1 rising.
+       each side) measures each change against phi2d falling and phi1 falling.
    * - R2-2
      - No transistor run gives ota1 an offset, so a chopper that does not work
        passes every row.
@@ -163,3 +162,87 @@ Second review
      - Schematic: int1_chop (row int1_chop_offset, at most 1 LSB of
        ramp-weighted charge against the matched run); the planted fault
        int1_chopper_stuck must fail it.
+
+Review of the macro converting at typical
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Under trapezoidal integration at reltol 1e-3 with 1 us steps the
+       comparator's latch changed state with no input, and latched lines sat
+       between levels, so x1 ran to a rail and the same deck gave codes 990 and
+       1003.
+     - serious
+     - The whole-macro benches use Gear at reltol 1e-4 with device bypass and
+       1 us steps, chosen against Gear at 1e-4 with 50 ns steps over 20 cycles
+       (design notes). The comparator carries a small load imbalance so that
+       its decision on exactly zero input, the first of a conversion, is the
+       same under every setting.
+     - Schematic: conv and wake print the count of changes of bs outside phic,
+       of the held decision outside its window and of each latched line
+       outside its window (rows conv_latch_changes and wake_latch_changes, 0 at
+       every corner).
+   * - R2
+     - The units that do not move float between phi1d and phi2d, so the
+       pointer unit's step lands on an unheld top node and the summing node
+       jumps by about 212 mV.
+     - serious
+     - Only the line that moves leaves its sample position, with phi2, and
+       comes back once its move switch has opened (phase_gen).
+     - Schematic: conv prints the largest excursion of either summing node
+       from vcm in phi2 and the lowest e1 and e2 (row summing_excursion).
+   * - R3
+     - The bus decode is a NAND of phi2d with bs and bsb, so a bs between the
+       rails closes both switches of a line.
+     - serious
+     - A latch in phase_gen holds the decision from phic until phi2 rises, and
+       the two switches of a line interlock.
+     - Schematic: the bus_decode bench holds bs at 0.45, 0.50 and 0.55 of the
+       supply through phi2d (row bus_decode).
+   * - R4
+     - The ideal code came from an unloaded operating point of the sensor,
+       about 1.5 LSB from what the array samples.
+     - serious
+     - code_ideal comes from the conversion's own e1 and e2 at the end of each
+       counted phi1; the unloaded figure is printed beside it as the sensor's
+       loading error.
+     - Schematic: conv prints code_ideal, code_ideal_unloaded and
+       sensor_loading_lsb.
+   * - R5
+     - The ota1, ota2 and int1_chop benches take ideal bias currents.
+     - minor
+     - Not done yet: the benches still take bench sources.
+     - Pending (review_r5).
+   * - R6
+     - ota2's bias cascode is in triode at ss, 1.62 V, 0 C, and the trim bench
+       loads iota2 with a stand-in diode.
+     - minor
+     - Not done yet.
+     - Pending (review_r6).
+   * - R7
+     - Nothing records that ngspice drops the temperature coefficient of
+       res_xhigh_po.
+     - minor
+     - Not done yet.
+     - Pending (review_r7).
+   * - R8
+     - The trim step limit of the specification has no figure.
+     - minor
+     - Not done yet.
+     - Pending (review_r8).
+   * - R9
+     - A conversion costs 40 to 65 CPU minutes.
+     - serious
+     - Time points counted per cycle and per edge (design notes); the latch
+       window moved into phi1d and phi1 waits for phi2d alone, which removes
+       three of ten events a cycle, and device bypass cuts the load time.
+     - README CPU table from the CI run; still over the 20-minute aim
+       (pending, conv_cpu_time).

@@ -8,6 +8,9 @@ CYCLES = 130
 WEIGHT_SUM = CYCLES * (CYCLES + 1) // 2
 CODE_BITS = 11
 
+# Time after a latch window closes in which its line may still finish an edge
+GUARD = 20e-9
+
 
 class MeasurementError(ValueError):
     """A record that cannot give the figure asked for."""
@@ -137,3 +140,80 @@ def peak_difference(table, positive, negative, start, stop):
     if not spans:
         raise MeasurementError(f"no samples of {positive} within the window")
     return max(spans)
+
+
+def closed_spans(time, window, level, start):
+    """Spans (from, to) that begin after start, during which window sits below level."""
+    falls = [t for t in crossings(time, window, level, False) if t > start]
+    rises = crossings(time, window, level, True)
+    spans = []
+    for fall in falls:
+        later = [rise for rise in rises if rise > fall]
+        spans.append((fall, later[0] if later else time[-1]))
+    return spans
+
+
+def changes_outside(table, line, window, vdd, start, guard=GUARD):
+    """Closed spans of window, after start, in which line moved by more than a quarter of the supply.
+
+    A line may finish an edge that began inside its window, so each span is
+    read from guard after the window closed.
+    """
+    time, values = table["time"], table[line]
+    spans = closed_spans(time, table[window], vdd / 2, start)
+    if not spans:
+        raise MeasurementError(f"the window of {line} never closes after {start:g} s")
+    moved = 0
+    for begin, end in spans:
+        if end - begin <= guard:
+            continue
+        held = value_at(time, values, begin + guard)
+        inside = [value for t, value in zip(time, values) if begin + guard < t <= end]
+        if any(abs(value - held) > vdd / 4 for value in inside):
+            moved += 1
+    return moved
+
+
+def sampled_mean(table, column, instants):
+    """Mean of a column read at the given instants."""
+    if not instants:
+        raise MeasurementError(f"no instants to read {column} at")
+    return sum(value_at(table["time"], table[column], instant) for instant in instants) / len(instants)
+
+
+def gated_peak(table, names, reference, gate, vdd, start, stop):
+    """Largest |column - reference| over the named columns, while gate is high within start to stop."""
+    peaks = [abs(table[name][index] - table[reference][index])
+             for index, t in enumerate(table["time"]) if start <= t <= stop and table[gate][index] > vdd / 2
+             for name in names]
+    if not peaks:
+        raise MeasurementError(f"{gate} is never high within the window")
+    return max(peaks)
+
+
+def lowest(table, name, start, stop):
+    """Least value of a column within a window."""
+    values = [value for t, value in zip(table["time"], table[name]) if start <= t <= stop]
+    if not values:
+        raise MeasurementError(f"no samples of {name} within the window")
+    return min(values)
+
+
+def pass_gate_open(table, enable, enable_inverse, vdd):
+    """A column that is high while either device of a latch's pass gate is on."""
+    return [max(on, vdd - off) for on, off in zip(table[enable], table[enable_inverse])]
+
+
+def latch_changes(table, latched, vdd, start):
+    """Changes without a cause of the comparator's bs, the held decision and each latched line.
+
+    bs may change only while phic is high, the held decision only while its
+    latch is open, and each of the latched lines only while theirs is.
+    """
+    table = dict(table, hold_open=pass_gate_open(table, "hen", "henb", vdd),
+                 latch_open=pass_gate_open(table, "en", "enb", vdd))
+    changes = {"bs": changes_outside(table, "bs", "phic", vdd, start),
+               "bsh": changes_outside(table, "bsh", "hold_open", vdd, start)}
+    for line in latched:
+        changes[line] = changes_outside(table, line, "latch_open", vdd, start)
+    return changes

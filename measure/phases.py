@@ -9,20 +9,20 @@ LINES = ("sel0", "chop", "rst")
 
 
 def order_margins(table, line, vdd):
-    """For each change of a latched line, its delay after phi2d fell and its lead before phi1 rises, in s."""
+    """For each change of a latched line, its delay after phi2d fell and its lead before phi1 falls, in s."""
     time = table["time"]
     changes = sorted(conversion.crossings(time, table[line], vdd / 2, True)
                      + conversion.crossings(time, table[line], vdd / 2, False))
     if not changes:
         raise conversion.MeasurementError(f"{line} never changes")
     opened = conversion.crossings(time, table["phi2d"], vdd / 2, False)
-    sampled = conversion.crossings(time, table["phi1"], vdd / 2, True)
+    sampled = conversion.crossings(time, table["phi1"], vdd / 2, False)
     margins = []
     for change in changes:
         before = [t for t in opened if t <= change]
         after = [t for t in sampled if t >= change]
         if not before or not after:
-            raise conversion.MeasurementError(f"{line} changes at {change:g} s outside a phi2d fall and phi1 rise")
+            raise conversion.MeasurementError(f"{line} changes at {change:g} s outside a phi2d fall and phi1 fall")
         margins.append((change - before[-1], after[0] - change))
     return margins
 
@@ -37,7 +37,7 @@ def main(folder):
     table = conversion.read_table(os.path.join(folder, "phases.txt"), ["phi1", "phi2d", *LINES])
     for line in LINES:
         pairs = order_margins(table, line, vdd)
-        text = ", ".join(f"{after * 1e9:.0f} ns after phi2d, {lead * 1e9:.0f} ns before phi1" for after, lead in pairs)
+        text = ", ".join(f"{after * 1e9:.0f} ns after phi2d, {lead * 1e9:.0f} ns before phi1 falls" for after, lead in pairs)
         print(f"phases: {line}: {text}", file=sys.stderr)
     print(f"order_margin_ns = {least_margin(table, vdd) * 1e9:.2f}")
 

@@ -171,5 +171,95 @@ class Table(unittest.TestCase):
             self.read_text("", ["clk"])
 
 
+class LatchChanges(unittest.TestCase):
+    """A window that is high from 0.2 to 0.4 of each unit cycle, and a line that changes in it."""
+
+    def table(self, glitch_at=None, glitch_level=0.0):
+        time, window, line = [], [], []
+        for cycle in range(6):
+            for share in (0.0, 0.19, 0.21, 0.3, 0.39, 0.41, 0.6, 0.8):
+                t = cycle + share
+                time.append(t)
+                window.append(VDD if 0.2 < share < 0.4 else 0.0)
+                line.append(VDD if (cycle % 2 and share > 0.3) or (cycle % 2 == 0 and share <= 0.3) else 0.0)
+        if glitch_at is not None:
+            index = min(range(len(time)), key=lambda i: abs(time[i] - glitch_at))
+            line[index] = glitch_level
+        return {"time": time, "window": window, "line": line}
+
+    def test_changes_inside_the_window_pass(self):
+        print("checking that a line that changes only in its window counts 0")
+        self.assertEqual(conversion.changes_outside(self.table(), "line", "window", VDD, 0.0, guard=0.01), 0)
+
+    def test_glitch_outside_the_window_counts(self):
+        print("checking that a glitch to mid-rail outside the window counts once")
+        table = self.table(glitch_at=2.6, glitch_level=0.7)
+        self.assertEqual(conversion.changes_outside(table, "line", "window", VDD, 0.0, guard=0.01), 1)
+
+    def test_swapped_window_counts_every_change(self):
+        print("checking that the line read against the inverse window counts its changes")
+        table = self.table()
+        table["window"] = [VDD - value for value in table["window"]]
+        self.assertGreaterEqual(conversion.changes_outside(table, "line", "window", VDD, 0.0, guard=0.01), 5)
+
+    def test_spans_before_start_are_skipped(self):
+        print("checking that spans that begin before start are not read")
+        table = self.table(glitch_at=0.6, glitch_level=VDD)
+        self.assertEqual(conversion.changes_outside(table, "line", "window", VDD, 1.0, guard=0.01), 0)
+        self.assertEqual(conversion.changes_outside(table, "line", "window", VDD, 0.0, guard=0.01), 1)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(KeyError):
+            conversion.changes_outside(self.table(), "line", "phic", VDD, 0.0)
+
+
+class SensorAndSummingNodes(unittest.TestCase):
+    def test_sampled_mean(self):
+        table = {"time": [0.0, 1.0, 2.0], "e1": [0.60, 0.62, 0.64]}
+        self.assertAlmostEqual(conversion.sampled_mean(table, "e1", [0.5, 1.5]), 0.62)
+        with self.assertRaises(conversion.MeasurementError):
+            conversion.sampled_mean(table, "e1", [])
+
+    def test_gated_peak_reads_only_the_gate(self):
+        print("checking the summing-node excursion in both signs and only while the gate is high")
+        table = {"time": [0, 1, 2, 3], "sp": [0.90, 0.95, 0.70, 0.90], "sn": [0.90, 0.80, 0.90, 1.30],
+                 "vcm": [0.9] * 4, "phi2": [0.0, VDD, VDD, 0.0]}
+        self.assertAlmostEqual(conversion.gated_peak(table, ["sp", "sn"], "vcm", "phi2", VDD, 0, 3), 0.2)
+        table["sp"], table["sn"] = table["sn"], table["sp"]
+        self.assertAlmostEqual(conversion.gated_peak(table, ["sp", "sn"], "vcm", "phi2", VDD, 0, 3), 0.2)
+        table["phi2"] = [0.0] * 4
+        with self.assertRaises(conversion.MeasurementError):
+            conversion.gated_peak(table, ["sp", "sn"], "vcm", "phi2", VDD, 0, 3)
+
+    def test_lowest(self):
+        table = {"time": [0, 1, 2], "e1": [0.6, 0.4, 0.5]}
+        self.assertAlmostEqual(conversion.lowest(table, "e1", 0, 2), 0.4)
+        self.assertAlmostEqual(conversion.lowest(table, "e1", 1.5, 2), 0.5)
+        with self.assertRaises(conversion.MeasurementError):
+            conversion.lowest(table, "e1", 3, 4)
+
+
+class PassGate(unittest.TestCase):
+    def test_open_while_either_device_is_on(self):
+        print("checking that a latch counts as open from the first device on to the last off")
+        table = {"en": [0.0, 0.0, 1.8, 1.8, 0.0], "enb": [1.8, 0.0, 0.0, 1.8, 1.8]}
+        self.assertEqual(conversion.pass_gate_open(table, "en", "enb", VDD), [0.0, 1.8, 1.8, 1.8, 0.0])
+
+    def test_latch_change_before_the_enable_crosses_is_caused(self):
+        print("checking that a line that moves once enb has fallen, before en rises, counts 0")
+        time = [0.0, 1.0, 1.9, 2.0, 2.1, 2.5, 3.0, 4.0, 5.0]
+        en = [0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 0.0]
+        enb = [1.8, 1.8, 0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 1.8]
+        line = [0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8]
+        flat = [0.0] * len(time)
+        table = {"time": time, "en": en, "enb": enb, "hen": en, "henb": enb, "bsh": flat,
+                 "bs": flat, "phic": en, "sel0": line}
+        self.assertEqual(conversion.latch_changes(table, ["sel0"], VDD, 0.0),
+                         {"bs": 0, "bsh": 0, "sel0": 0})
+        table["en"], table["enb"] = flat, [1.8] * len(time)
+        with self.assertRaises(conversion.MeasurementError):
+            conversion.latch_changes(table, ["sel0"], VDD, 0.0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -43,15 +43,32 @@ class PhaseLines(unittest.TestCase):
                 self.assertEqual(level(self.events[name], middle_phi1), value)
 
     def test_no_overlap(self):
-        print("checking the non-overlap of phi1 and phi2, and that latched lines change with both low")
+        print("checking the non-overlap of phi1 and phi2, and that latched lines change in phi1d, out of phi2")
         times = sorted({time for events in self.events.values() for time, _ in events})
         for time in times:
             probe = time + 1e-10
             self.assertFalse(level(self.events["phi1"], probe) and level(self.events["phi2"], probe))
         for name in ("chop", "rst", "sel0", "sel1"):
             for time, _ in self.events[name][1:]:
-                for phase in ("phi1", "phi1d", "phi2", "phi2d"):
-                    self.assertEqual(level(self.events[phase], time), 0, f"{name} changes during {phase}")
+                for phase, held in (("phi1", 1), ("phi1d", 1), ("phi2", 0), ("phi2d", 0)):
+                    self.assertEqual(level(self.events[phase], time), held, f"{name} changes with {phase} at {1 - held}")
+
+    def test_still_line_holds_its_sample(self):
+        print("checking that the line that does not move stays on its sample from phi1 through phi2")
+        period, half = phase_lines.PERIOD, phase_lines.PERIOD / 2
+        for cycle, bit in enumerate(BITS, 1):
+            still = "dsamp" if bit else "vsamp"
+            for offset in (phase_lines.PHI1D_FALL + 1e-9, phase_lines.PHI2_RISE + 1e-9, phase_lines.PHI2D_RISE + 1e-9):
+                self.assertEqual(level(self.events[still], cycle * period + half + offset), 1)
+
+    def test_line_switches_never_both_on(self):
+        print("checking that the sample and move switches of one line are never on together")
+        times = sorted({time for events in self.events.values() for time, _ in events})
+        for line in ("d", "v"):
+            for time in times:
+                for probe in (time - 1e-10, time + 1e-10):
+                    self.assertFalse(level(self.events[line + "samp"], probe) and level(self.events[line + "move"], probe),
+                                     f"{line} line shorted at {probe:g} s")
 
     def test_complements(self):
         print("checking that each complement is the exact inverse")

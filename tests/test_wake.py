@@ -80,10 +80,10 @@ class Powerdown(unittest.TestCase):
 
 
 def phase_table(change):
-    """phi2d falls at 1.0 us, phi1 rises at 1.4 us, and the latched lines change at change."""
+    """phi2d falls at 1.0 us, phi1 falls at 1.4 us, and the latched lines change at change."""
     points = []
     for t in sorted({0.0, 0.99e-6, 1.01e-6, 1.39e-6, 1.41e-6, change - 1e-9, change + 1e-9, 2e-6}):
-        points.append((t, {"phi2d": VDD if t < 1e-6 else 0.0, "phi1": VDD if t > 1.4e-6 else 0.0,
+        points.append((t, {"phi2d": VDD if t < 1e-6 else 0.0, "phi1": VDD if t < 1.4e-6 else 0.0,
                            "sel0": VDD if t > change else 0.0, "chop": 0.0 if t > change else VDD,
                            "rst": VDD if t > change else 0.0}))
     return step_table(points)
@@ -103,6 +103,10 @@ class PhaseOrder(unittest.TestCase):
     def test_change_before_phi2d_falls_fails(self):
         with self.assertRaises(conversion.MeasurementError):
             phases.order_margins(phase_table(0.9e-6), "sel0", VDD)
+
+    def test_change_after_phi1_falls_fails(self):
+        with self.assertRaises(conversion.MeasurementError):
+            phases.order_margins(phase_table(1.5e-6), "sel0", VDD)
 
 
 if __name__ == "__main__":

@@ -379,3 +379,14 @@ C {lab_pin.sym} 1400 2570 0 1 {name=l129 sig_type=std_logic lab=VSS}
 N 1400 2520 1440 2520 {lab=VSS}
 C {lab_pin.sym} 1440 2520 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {0.42/0.5, L = 0.5 so the latch leaks under 0.1 nA at ff 70 C} 1280 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1560 0 0 {name=MOFS
+L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1820 1530 1820 1510 {lab=drain_n}
+C {lab_pin.sym} 1820 1510 0 1 {name=l_ofs1 sig_type=std_logic lab=drain_n}
+N 1780 1560 1740 1560 {lab=VSS}
+C {lab_pin.sym} 1740 1560 0 0 {name=l_ofs2 sig_type=std_logic lab=VSS}
+N 1820 1590 1820 1610 {lab=VSS}
+C {lab_pin.sym} 1820 1610 0 1 {name=l_ofs3 sig_type=std_logic lab=VSS}
+N 1820 1560 1860 1560 {lab=VSS}
+C {lab_pin.sym} 1860 1560 0 1 {name=l_ofs4 sig_type=std_logic lab=VSS}
+T {off device, its drain junction loads drain_n by about 0.4 fF so that a decision on exactly zero input, the first of a conversion, falls the same way under any solver setting} 1680 1620 0 0 0.2 0.2 {}

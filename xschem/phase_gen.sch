@@ -90,12 +90,12 @@ C {devices/lab_pin.sym} 1160 60 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 60 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {pg_nor3.sym} 1600 0 0 0 {name=x4}
 C {devices/lab_pin.sym} 1500 0 0 0 {name=l13 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 1500 20 0 0 {name=l14 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1500 20 0 0 {name=l14 sig_type=std_logic lab=p2d}
 C {devices/lab_pin.sym} 1500 40 0 0 {name=l15 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l16 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1560 100 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 100 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {phi1 waits for phi2d plus the latch window} 1560 -60 0 0 0.3 0.3 {}
+T {phi1 waits for phi2d} 1560 -60 0 0 0.3 0.3 {}
 C {pg_nor3.sym} 2000 0 0 0 {name=x5}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l19 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 1900 20 0 0 {name=l20 sig_type=std_logic lab=x1}
@@ -122,36 +122,12 @@ C {devices/lab_pin.sym} 100 300 0 0 {name=l34 sig_type=std_logic lab=p2d}
 C {devices/lab_pin.sym} -40 360 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 360 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {bottom-plate delay} -40 240 0 0 0.3 0.3 {}
-C {pg_delay.sym} 400 300 0 0 {name=x9}
-C {devices/lab_pin.sym} 300 300 0 0 {name=l37 sig_type=std_logic lab=p2d}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l38 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 360 360 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 360 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {latch window} 360 240 0 0 0.3 0.3 {}
-C {pg_inv.sym} 800 300 0 0 {name=x10}
-C {devices/lab_pin.sym} 700 300 0 0 {name=l41 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 900 300 0 0 {name=l42 sig_type=std_logic lab=x2b}
-C {devices/lab_pin.sym} 760 360 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 800 360 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {pg_nor3.sym} 1200 300 0 0 {name=x11}
-C {devices/lab_pin.sym} 1100 300 0 0 {name=l45 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 1100 320 0 0 {name=l46 sig_type=std_logic lab=phi2dl}
-C {devices/lab_pin.sym} 1100 340 0 0 {name=l47 sig_type=std_logic lab=x2b}
-C {devices/lab_pin.sym} 1300 300 0 0 {name=l48 sig_type=std_logic lab=en_raw}
-C {devices/lab_pin.sym} 1160 400 0 0 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1200 400 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {latch enable after phi2d falls, before phi1 rises} 1160 240 0 0 0.3 0.3 {}
-C {pg_delay_short.sym} 3200 300 0 0 {name=x_hold}
-C {devices/lab_pin.sym} 3100 300 0 0 {name=l_hold1 sig_type=std_logic lab=phi2d}
-C {devices/lab_pin.sym} 3300 300 0 0 {name=l_hold2 sig_type=std_logic lab=phi2dl}
-C {devices/lab_pin.sym} 3160 360 0 0 {name=l_hold3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3200 360 0 0 {name=l_hold4 sig_type=std_logic lab=VSS}
-T {hold-off: the latches open some 50 ns after the bus switches have opened} 3160 240 0 0 0.3 0.3 {}
 C {pg_inv.sym} 1600 300 0 0 {name=x12}
-C {devices/lab_pin.sym} 1500 300 0 0 {name=l51 sig_type=std_logic lab=en_raw}
+C {devices/lab_pin.sym} 1500 300 0 0 {name=l51 sig_type=std_logic lab=p1d}
 C {devices/lab_pin.sym} 1700 300 0 0 {name=l52 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1560 360 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 360 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {latches open with phi1d, while every unit samples} 1560 240 0 0 0.3 0.3 {}
 C {pg_drv.sym} 2000 300 0 0 {name=x13}
 C {devices/lab_pin.sym} 1900 300 0 0 {name=l55 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2100 300 0 0 {name=l56 sig_type=std_logic lab=en}
@@ -175,36 +151,6 @@ C {devices/lab_pin.sym} -100 600 0 0 {name=l68 sig_type=std_logic lab=phicb}
 C {devices/lab_pin.sym} 100 600 0 0 {name=l69 sig_type=std_logic lab=phic}
 C {devices/lab_pin.sym} -40 660 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 660 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {pg_inv.sym} 400 600 0 0 {name=x17}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l72 sig_type=std_logic lab=p1d}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l73 sig_type=std_logic lab=p1dn}
-C {devices/lab_pin.sym} 360 660 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 660 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {pg_nand2.sym} 800 600 0 0 {name=x18}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l76 sig_type=std_logic lab=p2d}
-C {devices/lab_pin.sym} 700 620 0 0 {name=l77 sig_type=std_logic lab=bs}
-C {devices/lab_pin.sym} 900 600 0 0 {name=l78 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 760 680 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 800 680 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {bus gating by bs} 760 540 0 0 0.3 0.3 {}
-C {pg_nand2.sym} 1200 600 0 0 {name=x19}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=l81 sig_type=std_logic lab=p2d}
-C {devices/lab_pin.sym} 1100 620 0 0 {name=l82 sig_type=std_logic lab=bsb}
-C {devices/lab_pin.sym} 1300 600 0 0 {name=l83 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1160 680 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1200 680 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {pg_nand2.sym} 1600 600 0 0 {name=x20}
-C {devices/lab_pin.sym} 1500 600 0 0 {name=l86 sig_type=std_logic lab=p1dn}
-C {devices/lab_pin.sym} 1500 620 0 0 {name=l87 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1700 600 0 0 {name=l88 sig_type=std_logic lab=dsamp_raw}
-C {devices/lab_pin.sym} 1560 680 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1600 680 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {pg_nand2.sym} 2000 600 0 0 {name=x21}
-C {devices/lab_pin.sym} 1900 600 0 0 {name=l91 sig_type=std_logic lab=p1dn}
-C {devices/lab_pin.sym} 1900 620 0 0 {name=l92 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 2100 600 0 0 {name=l93 sig_type=std_logic lab=vsamp_raw}
-C {devices/lab_pin.sym} 1960 680 0 0 {name=l94 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2000 680 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {pg_drv.sym} 2400 600 0 0 {name=x22}
 C {devices/lab_pin.sym} 2300 600 0 0 {name=l96 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 2500 600 0 0 {name=l97 sig_type=std_logic lab=phi1b}
@@ -265,28 +211,6 @@ C {devices/lab_pin.sym} 300 1200 0 0 {name=l140 sig_type=std_logic lab=vsampb}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l141 sig_type=std_logic lab=vsamp}
 C {devices/lab_pin.sym} 360 1260 0 0 {name=l142 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 1260 0 0 {name=l143 sig_type=std_logic lab=VSS}
-C {pg_drv.sym} 800 1200 0 0 {name=x34}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l144 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 900 1200 0 0 {name=l145 sig_type=std_logic lab=dmove}
-C {devices/lab_pin.sym} 760 1260 0 0 {name=l146 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 800 1260 0 0 {name=l147 sig_type=std_logic lab=VSS}
-T {t2 is dmove inverted} 760 1140 0 0 0.3 0.3 {}
-C {pg_drv.sym} 1200 1200 0 0 {name=x35}
-C {devices/lab_pin.sym} 1100 1200 0 0 {name=l148 sig_type=std_logic lab=dmove}
-C {devices/lab_pin.sym} 1300 1200 0 0 {name=l149 sig_type=std_logic lab=dmoveb}
-C {devices/lab_pin.sym} 1160 1260 0 0 {name=l150 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1200 1260 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {pg_drv.sym} 1600 1200 0 0 {name=x36}
-C {devices/lab_pin.sym} 1500 1200 0 0 {name=l152 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1700 1200 0 0 {name=l153 sig_type=std_logic lab=vmove}
-C {devices/lab_pin.sym} 1560 1260 0 0 {name=l154 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1600 1260 0 0 {name=l155 sig_type=std_logic lab=VSS}
-T {t1 is vmove inverted} 1560 1140 0 0 0.3 0.3 {}
-C {pg_drv.sym} 2000 1200 0 0 {name=x37}
-C {devices/lab_pin.sym} 1900 1200 0 0 {name=l156 sig_type=std_logic lab=vmove}
-C {devices/lab_pin.sym} 2100 1200 0 0 {name=l157 sig_type=std_logic lab=vmoveb}
-C {devices/lab_pin.sym} 1960 1260 0 0 {name=l158 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2000 1260 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {pg_latch.sym} 2400 1200 0 0 {name=x38}
 C {devices/lab_pin.sym} 2300 1200 0 0 {name=l160 sig_type=std_logic lab=sel_in0}
 C {devices/lab_pin.sym} 2300 1220 0 0 {name=l161 sig_type=std_logic lab=en}
@@ -566,3 +490,93 @@ C {devices/lab_pin.sym} 1100 3000 0 0 {name=l386 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1300 3000 0 0 {name=l387 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 1160 3060 0 0 {name=l388 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 3060 0 0 {name=l389 sig_type=std_logic lab=VSS}
+C {pg_nor2.sym} 0 3300 0 0 {name=xh1}
+C {devices/lab_pin.sym} -100 3300 0 0 {name=lb1 sig_type=std_logic lab=phicb}
+C {devices/lab_pin.sym} -100 3320 0 0 {name=lb2 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 100 3300 0 0 {name=lb3 sig_type=std_logic lab=hen}
+C {devices/lab_pin.sym} -40 3380 0 0 {name=lb4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 3380 0 0 {name=lb5 sig_type=std_logic lab=VSS}
+T {decision window: from phic until phi2} -40 3240 0 0 0.3 0.3 {}
+C {pg_inv.sym} 400 3300 0 0 {name=xh2}
+C {devices/lab_pin.sym} 300 3300 0 0 {name=lb6 sig_type=std_logic lab=hen}
+C {devices/lab_pin.sym} 500 3300 0 0 {name=lb7 sig_type=std_logic lab=henb}
+C {devices/lab_pin.sym} 360 3360 0 0 {name=lb8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 3360 0 0 {name=lb9 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 800 3300 0 0 {name=xh3}
+C {devices/lab_pin.sym} 700 3300 0 0 {name=lb10 sig_type=std_logic lab=bs}
+C {devices/lab_pin.sym} 700 3320 0 0 {name=lb11 sig_type=std_logic lab=hen}
+C {devices/lab_pin.sym} 700 3340 0 0 {name=lb12 sig_type=std_logic lab=henb}
+C {devices/lab_pin.sym} 900 3300 0 0 {name=lb13 sig_type=std_logic lab=bsh}
+C {devices/lab_pin.sym} 900 3320 0 0 {name=lb14 sig_type=std_logic lab=bshb}
+C {devices/lab_pin.sym} 760 3400 0 0 {name=lb15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 3400 0 0 {name=lb16 sig_type=std_logic lab=VSS}
+T {held decision for the bus lines} 760 3240 0 0 0.3 0.3 {}
+C {pg_nor2.sym} 1200 3300 0 0 {name=xb1}
+C {devices/lab_pin.sym} 1100 3300 0 0 {name=lb17 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1100 3320 0 0 {name=lb18 sig_type=std_logic lab=p2d}
+C {devices/lab_pin.sym} 1300 3300 0 0 {name=lb19 sig_type=std_logic lab=p2off}
+C {devices/lab_pin.sym} 1160 3380 0 0 {name=lb20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 3380 0 0 {name=lb21 sig_type=std_logic lab=VSS}
+T {low from phi2 until phi2d has fallen} 1160 3240 0 0 0.3 0.3 {}
+C {pg_nand2.sym} 0 3600 0 0 {name=xb2}
+C {devices/lab_pin.sym} -100 3600 0 0 {name=lb22 sig_type=std_logic lab=p2off}
+C {devices/lab_pin.sym} -100 3620 0 0 {name=lb23 sig_type=std_logic lab=dmoveb}
+C {devices/lab_pin.sym} 100 3600 0 0 {name=lb24 sig_type=std_logic lab=dreq}
+C {devices/lab_pin.sym} -40 3680 0 0 {name=lb25 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 3680 0 0 {name=lb26 sig_type=std_logic lab=VSS}
+T {dsamp opens for a move and closes after dmove} -40 3540 0 0 0.3 0.3 {}
+C {pg_nand2.sym} 400 3600 0 0 {name=xb3}
+C {devices/lab_pin.sym} 300 3600 0 0 {name=lb27 sig_type=std_logic lab=bshb}
+C {devices/lab_pin.sym} 300 3620 0 0 {name=lb28 sig_type=std_logic lab=dreq}
+C {devices/lab_pin.sym} 500 3600 0 0 {name=lb29 sig_type=std_logic lab=dsamp_raw}
+C {devices/lab_pin.sym} 360 3680 0 0 {name=lb30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 3680 0 0 {name=lb31 sig_type=std_logic lab=VSS}
+C {pg_nor3.sym} 800 3600 0 0 {name=xb4}
+C {devices/lab_pin.sym} 700 3600 0 0 {name=lb32 sig_type=std_logic lab=phi2db}
+C {devices/lab_pin.sym} 700 3620 0 0 {name=lb33 sig_type=std_logic lab=bsh}
+C {devices/lab_pin.sym} 700 3640 0 0 {name=lb34 sig_type=std_logic lab=dsamp}
+C {devices/lab_pin.sym} 900 3600 0 0 {name=lb35 sig_type=std_logic lab=dmove_raw}
+C {devices/lab_pin.sym} 760 3700 0 0 {name=lb36 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 3700 0 0 {name=lb37 sig_type=std_logic lab=VSS}
+T {dmove waits for dsamp to open} 760 3540 0 0 0.3 0.3 {}
+C {pg_drv.sym} 1200 3600 0 0 {name=x34}
+C {devices/lab_pin.sym} 1100 3600 0 0 {name=lb38 sig_type=std_logic lab=dmove_raw}
+C {devices/lab_pin.sym} 1300 3600 0 0 {name=lb39 sig_type=std_logic lab=dmoveb}
+C {devices/lab_pin.sym} 1160 3660 0 0 {name=lb40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 3660 0 0 {name=lb41 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 1600 3600 0 0 {name=x35}
+C {devices/lab_pin.sym} 1500 3600 0 0 {name=lb42 sig_type=std_logic lab=dmoveb}
+C {devices/lab_pin.sym} 1700 3600 0 0 {name=lb43 sig_type=std_logic lab=dmove}
+C {devices/lab_pin.sym} 1560 3660 0 0 {name=lb44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 3660 0 0 {name=lb45 sig_type=std_logic lab=VSS}
+C {pg_nand2.sym} 0 3900 0 0 {name=xb5}
+C {devices/lab_pin.sym} -100 3900 0 0 {name=lb46 sig_type=std_logic lab=p2off}
+C {devices/lab_pin.sym} -100 3920 0 0 {name=lb47 sig_type=std_logic lab=vmoveb}
+C {devices/lab_pin.sym} 100 3900 0 0 {name=lb48 sig_type=std_logic lab=vreq}
+C {devices/lab_pin.sym} -40 3980 0 0 {name=lb49 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 3980 0 0 {name=lb50 sig_type=std_logic lab=VSS}
+T {vsamp opens for a move and closes after vmove} -40 3840 0 0 0.3 0.3 {}
+C {pg_nand2.sym} 400 3900 0 0 {name=xb6}
+C {devices/lab_pin.sym} 300 3900 0 0 {name=lb51 sig_type=std_logic lab=bsh}
+C {devices/lab_pin.sym} 300 3920 0 0 {name=lb52 sig_type=std_logic lab=vreq}
+C {devices/lab_pin.sym} 500 3900 0 0 {name=lb53 sig_type=std_logic lab=vsamp_raw}
+C {devices/lab_pin.sym} 360 3980 0 0 {name=lb54 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 3980 0 0 {name=lb55 sig_type=std_logic lab=VSS}
+C {pg_nor3.sym} 800 3900 0 0 {name=xb7}
+C {devices/lab_pin.sym} 700 3900 0 0 {name=lb56 sig_type=std_logic lab=phi2db}
+C {devices/lab_pin.sym} 700 3920 0 0 {name=lb57 sig_type=std_logic lab=bshb}
+C {devices/lab_pin.sym} 700 3940 0 0 {name=lb58 sig_type=std_logic lab=vsamp}
+C {devices/lab_pin.sym} 900 3900 0 0 {name=lb59 sig_type=std_logic lab=vmove_raw}
+C {devices/lab_pin.sym} 760 4000 0 0 {name=lb60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 4000 0 0 {name=lb61 sig_type=std_logic lab=VSS}
+T {vmove waits for vsamp to open} 760 3840 0 0 0.3 0.3 {}
+C {pg_drv.sym} 1200 3900 0 0 {name=x36}
+C {devices/lab_pin.sym} 1100 3900 0 0 {name=lb62 sig_type=std_logic lab=vmove_raw}
+C {devices/lab_pin.sym} 1300 3900 0 0 {name=lb63 sig_type=std_logic lab=vmoveb}
+C {devices/lab_pin.sym} 1160 3960 0 0 {name=lb64 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 3960 0 0 {name=lb65 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 1600 3900 0 0 {name=x37}
+C {devices/lab_pin.sym} 1500 3900 0 0 {name=lb66 sig_type=std_logic lab=vmoveb}
+C {devices/lab_pin.sym} 1700 3900 0 0 {name=lb67 sig_type=std_logic lab=vmove}
+C {devices/lab_pin.sym} 1560 3960 0 0 {name=lb68 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 3960 0 0 {name=lb69 sig_type=std_logic lab=VSS}

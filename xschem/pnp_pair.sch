@@ -26,3 +26,28 @@ C {lab_pin.sym} 480 120 0 0 {name=l5 sig_type=std_logic lab=VSS}
 N 560 90 560 70 {lab=e2}
 C {lab_pin.sym} 560 70 0 1 {name=l6 sig_type=std_logic lab=e2}
 T {same geometry as Q1} 440 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 120 0 0 {name=C1
+model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+N 900 90 900 70 {lab=e1}
+C {lab_pin.sym} 900 70 0 1 {name=lc1a sig_type=std_logic lab=e1}
+N 900 150 900 170 {lab=VSS}
+C {lab_pin.sym} 900 170 0 1 {name=lc1b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 120 0 0 {name=C2
+model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+N 1100 90 1100 70 {lab=e1}
+C {lab_pin.sym} 1100 70 0 1 {name=lc2a sig_type=std_logic lab=e1}
+N 1100 150 1100 170 {lab=VSS}
+C {lab_pin.sym} 1100 170 0 1 {name=lc2b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 120 0 0 {name=C3
+model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+N 1400 90 1400 70 {lab=e2}
+C {lab_pin.sym} 1400 70 0 1 {name=lc3a sig_type=std_logic lab=e2}
+N 1400 150 1400 170 {lab=VSS}
+C {lab_pin.sym} 1400 170 0 1 {name=lc3b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 120 0 0 {name=C4
+model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+N 1600 90 1600 70 {lab=e2}
+C {lab_pin.sym} 1600 70 0 1 {name=lc4a sig_type=std_logic lab=e2}
+N 1600 150 1600 170 {lab=VSS}
+C {lab_pin.sym} 1600 170 0 1 {name=lc4b sig_type=std_logic lab=VSS}
+T {two 32 x 32 MIM a line, about 4 pF: the emitter lines stay within a few mV while a bus steps onto them} 860 180 0 0 0.2 0.2 {}
