@@ -35,11 +35,12 @@ xpg clk pd bs bsb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12
 + chop chopb rst rstb VDD 0 phase_gen
 
-* Wire loads of the modulator, and the gates of the bus switches
+* Wire loads of the modulator, and the gates of the bus switches; the integrator
+* outputs are not part of this bench, so their wires go to ground
 xwires phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db dsamp dsampb dmove dmoveb vsamp vsampb vmove vmoveb phic
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12
-+ chop chopb rst rstb x1p x1n x2p x2n bs bsb 0 modulator_wires
++ chop chopb rst rstb 0 0 0 0 bs bsb 0 modulator_wires
 cgates_d1 dsamp 0 10f
 cgates_d2 dmove 0 10f
 cgates_v1 vsamp 0 5f

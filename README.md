@@ -13,7 +13,7 @@ pin powers the macro down. The first integrator is chopped around ota1.
    trim[3:0]   pd                                           clk
        |        |                                            |
  +-----v--------v------+   IE1 0.25u  +----------+     +-----v-----+
- | bias_core bias_dist |------------->| pnp_pair |     | phase_gen |--> phases, bus gating by bs,
+ | bias_core bias_dist |------------->| pnp_pair |     | phase_gen |--> phases, held bs, bus lines,
  | beta multiplier,    |   IE2 2u     |  e1  e2  |     |           |    latched sel, chop, rst
  | start-up, trim      |------------->|          |     +-----------+
  +---------+-----------+              +--+----+--+
@@ -33,23 +33,21 @@ pin powers the macro down. The first integrator is chopped around ota1.
 ## Results
 
 Every figure below comes from a transient or AC run of the xschem schematics
-with the kit's models, junction areas and the estimated wire loads of `spice/`;
-no block is drawn yet, so none comes from an extracted layout, and the model
-does not exist yet. The run that made each figure is named beside it.
-
-All figures are from the CI run of `signoff run signoff/padtempadc.toml` on
-commit 73e6ffa unless the row says otherwise, at the corners tt (1.8 V, 27 C),
+with the kit's models, junction areas and the estimated wire loads of `spice/`.
+No block is drawn yet, so none comes from an extracted layout, and the model
+does not exist yet. Unless a row says otherwise, the figures are from the run of
+.ci/run on a clean clone of commit 8f170ea, at the corners tt (1.8 V, 27 C),
 ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| conversion_tt | at most 2 LSB | **12.6 LSB: not met** (code 1003, ideal 990.38); a run of the same deck outside signoff gave 990 (0.38 LSB) | conv | schematic |
-| conversion | at most 3 LSB | **tt 12.6: not met**, ss 2.56, ff 2.94 | conv | schematic |
-| conversion_power | at most 20 uW | 12.51 uW at tt: analog 12.32, logic output cells 0.0013, logic by OpenSTA 0.189 (an estimate) | conv | schematic, OpenSTA |
-| powerdown_current | at most 100 nA | 5.5 nA at ff | pd | schematic |
-| wake | at most 100 us | tt 91.8, ss 91.9, ff 62.2 (see rst_glitch on the pending list) | wake | schematic |
+| conversion_tt | at most 2 LSB | 0.40 LSB (code 990, ideal 990.40) | conv | schematic |
+| conversion | at most 3 LSB | tt 0.40, ss 0.40 (907 against 906.60), ff 0.10 (1123 against 1122.90) | conv | schematic |
+| conversion_power | at most 20 uW | 12.46 uW at tt: analog 12.26, logic output cells 0.0017, logic by OpenSTA 0.190 (an estimate) | conv | schematic, OpenSTA |
+| powerdown_current | at most 100 nA | 5.1 nA at ff | pd | schematic |
+| wake | at most 100 us | tt 91.9, ss 92.0, ff 91.8 | wake | schematic |
 | bias_trim | within 4% | worst 2.21% (ff, 1.98 V) | trim | schematic |
-| bias_trim_mismatch | within 4% | worst 3.24% (ss, 1.62 V, sample 2) | trim | schematic |
+| bias_trim_mismatch | within 4% | worst 2.70% (ss, 1.98 V, sample 2) | trim | schematic |
 | ota1_phase_margin | at least 55 deg | 69.3 to 73.0 deg; the row asks for the extracted layout, which is not drawn yet | ota1 | schematic |
 | ota1_cm_phase_margin | at least 45 deg | 79.4 to 80.4 deg | ota1 | schematic |
 | ota2_phase_margin | at least 55 deg | 79.9 to 81.5 deg | ota2 | schematic |
@@ -57,31 +55,37 @@ ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
 | startup | at least 125 nA | 191.7 (ss) to 327.0 nA (ff) | startup | schematic |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL and synthesised netlist in Icarus |
 | ota1_gain (project) | at least 75 dB | 84.9 to 85.6 dB | ota1 | schematic |
-| int1_chop_offset (project) | at most 1 LSB | 0.04 and 0.42 LSB (sample 2 gives ota1 6.45 mV of offset) | int1_chop | schematic |
-| control_order (project) | at least 20 ns | 37.6 (ff) to 70.7 ns (ss) | phase_gen | schematic |
+| int1_chop_offset (project) | at most 1 LSB | 0.05 and 0.18 LSB (sample 2 gives ota1 6.45 mV of offset) | int1_chop | schematic |
+| control_order (project) | at least 20 ns | 62.3 (ff) to 137.2 ns (ss) | phase_gen | schematic |
+| conv_latch_changes (project) | 0 | 0 at every corner | conv | schematic |
+| wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic |
+| bus_decode (project) | at most 0.2 V | 3.8 to 10.1 mV | bus_decode | schematic |
+| summing_excursion (project) | at most 140 mV | tt 104.4, ff 96.0, **ss 145.4: not met** | conv | schematic |
 | agreement, temperature_error, temperature_error_mismatch, logic_bench, flow rows | | not built yet | | |
 
-The conversion is not yet right. x1's peak (DR13) is 1.73 V at tt, where the loop
-should keep it near 0.4 V, because ota1 slews to its rail in a few cycles; the
-code then depends on small numerical differences between runs of the same deck.
-This is open on the pending list (conversion_tt, conversion, x1_swing) and in the
-design notes. Beside the analog power-down current, note
-the logic's leakage: 4.72 uW at ff_100C_1v95 (about 2.4 uA), from OpenSTA on the
-synthesised netlist with that corner's Liberty and the tt conversion's activity,
-run outside CI with `measure/logic_power.py` (an estimate; the hardened logic's
-figure comes with the flow, DR5).
+In each conversion x1 peaks at 0.41 V (tt and ss) and 0.38 V (ff), and the
+comparator's bs, the held decision and the latched controls change only in their
+windows. The ideal code is taken from the emitter voltages that the array
+sampled at the end of each phi1. It lies within 0.05 LSB of the ideal code of
+the unloaded sensor, because each emitter line carries 4 pF. Beside the analog
+power-down current, note the logic's leakage: 4.72 uW at ff_100C_1v95 (about
+2.4 uA), from OpenSTA on the synthesised netlist with that corner's Liberty and
+the tt conversion's activity, run outside CI with `measure/logic_power.py` (an
+estimate; the hardened logic's figure comes with the flow, DR5).
 
 ![Transistor conversion at tt](doc/plots/conversion_tt.png)
 
 ![Ideal code of the schematic sensor](doc/plots/sensor_code.png)
 
 The conversion plot is drawn by `scripts/plot_results.py` from the conv bench's
-record of a run of the same deck at tt outside CI, and the sensor plot from the
-trim bench's points at tt, 1.8 V (schematic).
+record of a `signoff sim` run at tt of the deck of commit 8f170ea (code 990, the
+same as in CI), and the sensor plot from the trim bench's points at tt, 1.8 V
+(schematic).
 
 The reference is also started at the lowest and highest trim codes by
 `make bias-startup-codes` (startup bench, schematic, supply ramp from 0 V), which
-is outside CI. Its last run gave these master currents after the ramp:
+is outside CI. Its last run, before the emitter lines were decoupled, gave these
+master currents after the ramp:
 
 | Corner | trim 0000 | trim 1111 |
 |---|---|---|
@@ -91,6 +95,20 @@ is outside CI. Its last run gave these master currents after the ramp:
 
 All six start, above the startup row's 125 nA; the ss corner at code 0000 has
 the least room.
+
+`make conv-mismatch`, outside CI, runs the conversion at tt nominally and with two
+fixed mismatch samples of every device, each against the ideal code of its own
+sampled emitter voltages, so DEM and chopping meet mismatch on transistors. Its
+run on commit 8f170ea gave:
+
+| Run | Code | Ideal code | Error | x1 peak | Latch changes |
+|---|---|---|---|---|---|
+| nominal | 990 | 990.40 | 0.40 LSB | 0.414 V | 0 |
+| sample 1 | 990 | 989.91 | 0.09 LSB | 0.396 V | 0 |
+| sample 2 | 988 | 988.16 | 0.16 LSB | 0.444 V | 0 |
+
+The target exits with signoff's status, which stays non-zero while the agreement
+row has no model to measure; `make conv` does the same.
 
 The rows that are not met, and every part not built yet, are listed with their
 figures and reasons in `signoff/pending`, which CI prints.
@@ -106,50 +124,58 @@ make conv     # builds, runs one transistor conversion at typical, prints code a
 make test     # builds, runs the project's tests and the whole sign-off (what .ci/run calls)
 ```
 
-`make conv` runs the conv bench at tt, 1.8 V, 27 C (about 40 minutes of one core)
-and prints the code with its temperature by the fit in `measure/temperature_fit.py`,
-which `scripts/fit_temperature.py` generates from the schematic sensor at the
-typical corner.
+`make conv` runs the conv bench at tt, 1.8 V, 27 C (about 35 to 45 minutes of one
+core) and prints the code with its temperature by the fit in
+`measure/temperature_fit.py`, which `scripts/fit_temperature.py` generates from
+the schematic sensor at the typical corner.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the CI machine.
 `make test` ends with `signoff run signoff/padtempadc.toml`, whose last line is
-the verdict. Only SIGNOFF PASS is signed off. The CI run of commit 73e6ffa ended
-in SIGNOFF FAIL because conversion_tt missed its limit while it was not on the
-pending list; the pending list now holds it with its figure, so every failing item
-of that run is on the list, `signoff/pending`, and the expected verdict is
-SIGNOFF OPEN. That verdict has not been confirmed by a second CI run.
+the verdict. Only SIGNOFF PASS is signed off. The run of .ci/run on a clean
+clone of commit 8f170ea ended in SIGNOFF OPEN: every failing item is on the
+pending list, `signoff/pending`, and the planted faults passed 3 of 3.
 
 `signoff/padtempadc.toml` includes the specification's locked rows
 (`signoff/padtempadc.limits.toml`), lists the leaf cells and names the benches.
 Its own rows add ota1's gain, the chopper check with a mismatch sample
-(int1_chop_offset) and the order of the latched controls (control_order). Three
-planted faults are patches that the sign-off applies to a copy: a start-up kick
-capacitor tied to VSS, a chopper stuck in one state, and a stale reset-cycle bit
-summed into the filter.
+(int1_chop_offset), the order of the latched controls (control_order), the count
+of latch changes outside their windows in the conversion and wake runs, the
+summing-node excursion of int1 and the bus decode with bs held between the
+rails. Three planted faults are patches that the sign-off applies to a copy: a
+start-up kick capacitor tied to VSS, a chopper stuck in one state, and a stale
+reset-cycle bit summed into the filter.
+
+The whole-macro benches run Gear integration at reltol 1e-4 with device bypass
+and steps of at most 1 us. The design notes keep the comparison with 50 ns steps
+that chose these settings.
 
 ## CPU time
 
-From the CI run of commit 73e6ffa on an 8-core machine. The conv figure is the
-bench's own cpu_minutes; the others are the span of each run's files, one
-ngspice thread a run, with up to eight runs side by side.
+From the run of .ci/run on a clean clone of commit 8f170ea on an 8-core machine,
+with three further conversions (`make conv-mismatch`) running beside it from its
+eighteenth minute. The conv figure is the bench's own cpu_minutes; the others are
+the span of each run's files, one ngspice thread a run.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| conv | 3 corners | 56.1 (ff), 63.0 (tt), 65.1 (ss) min of CPU |
-| wake | 3 corners, two releases each | 5.9 to 7.2 min |
-| pd | ff | 5.8 min |
-| phase_gen | 3 corners | 4.3 to 4.5 min |
-| int1_chop | 2 mismatch samples at tt | 5.4 and 5.8 min |
-| trim | 3 corners x 3 supplies, nominal and 8 samples (81 runs) | 0.1 to 0.2 min |
-| ota1, ota2, startup | 3 corners each | under 0.2 min |
+| conv | 3 corners | 41.8 (ff), 43.3 (tt), 44.0 (ss) min of CPU |
+| wake | 3 corners, two releases each | 4.0 to 4.4 min |
+| pd | ff | 2.5 min |
+| phase_gen | 3 corners | 1.4 to 1.8 min |
+| int1_chop | 2 mismatch samples at tt | 2.1 and 2.2 min |
+| bus_decode | 3 corners | about 0.5 min |
+| trim | 3 corners x 3 supplies, nominal and 8 samples (81 runs) | under 0.1 min |
+| ota1, ota2, startup | 3 corners each | under 0.1 min |
 | logic | once | under 0.1 min |
-| faults | 3 planted faults | 4.1 min in all |
+| faults | 3 planted faults | 2.7 min in all |
 
-The whole of .ci/run took 71.8 minutes of wall time and 259 minutes of CPU, over
-the 45-minute aim; the conversions set that time, and a conversion alone takes
-about 40 minutes of one core against an aim of 20 (both on the pending list).
+The whole of .ci/run took 48.5 minutes of wall time, over the 45-minute aim; the
+three conversions set that time, and a conversion takes about 35 to 44 minutes of
+one core against an aim of 20 (conv_cpu_time on the pending list). On a 2-core
+machine the three conversions alone would need about 85 minutes of wall time,
+and .ci/run about 100 to 110 minutes, close to the 120-minute limit of CI.
 
 ## Layout of the project
 
