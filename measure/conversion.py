@@ -1,5 +1,6 @@
 """Conversion measurements"""
 
+import bisect
 import math
 
 ALPHA = 12
@@ -168,8 +169,8 @@ def changes_outside(table, line, window, vdd, start, guard=GUARD):
         if end - begin <= guard:
             continue
         held = value_at(time, values, begin + guard)
-        inside = [value for t, value in zip(time, values) if begin + guard < t <= end]
-        if any(abs(value - held) > vdd / 4 for value in inside):
+        first, last = bisect.bisect_right(time, begin + guard), bisect.bisect_right(time, end)
+        if any(abs(value - held) > vdd / 4 for value in values[first:last]):
             moved += 1
     return moved
 
