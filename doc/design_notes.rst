@@ -52,9 +52,9 @@ Latches that changed state with no cause
 
   Under trapezoidal integration the latch of the held decision flipped while
   it was closed, with bs steady, about 34 ns before its window opened, and an
-  earlier run of the same comparison, before the emitter lines
-  were decoupled, took different bits within the first 20 cycles under
-  trapezoidal integration, so trapezoidal integration is not used. Raising chgtol to 1e-13
+  earlier run of the same comparison, before the emitter lines were decoupled,
+  took different bits within the first 20 cycles under trapezoidal
+  integration, so trapezoidal integration is not used. Raising chgtol to 1e-13
   or more halved the time points and flipped latches; trtol and itl4 changed
   nothing.
 
@@ -82,13 +82,18 @@ Summing nodes that jumped at the start of phi2
   sample (phase_gen), and each emitter line carries 4 pF of MIM in pnp_pair.
   The first cycles at tt then give 60 mV from vcm and 101 mV between the
   summing nodes, e1 dips by 16 mV and is back at its unloaded 0.64326 V by the
-  end of each phi2 (the chosen run of the comparison above). ota1's short-circuit
-  transconductance, from DC sweeps of the differential input at the three
-  corners (outside CI), falls to half at 72 to 84 mV and to a tenth at 143 to
-  167 mV, where its pair has steered all of its tail. The row
-  summing_excursion holds the difference of the summing nodes in phi2 within
-  140 mV, so ota1 may slew briefly at the start of phi2 but never loses its
-  input pair; it then settles linearly within the phase.
+  end of each phi2 (the chosen run of the comparison above). ota1's
+  short-circuit transconductance, from DC sweeps of the differential input on the
+  schematic at the three corners (outside CI), falls to half at 72 to 84 mV
+  and to a tenth at 143 to 167 mV, where its pair has steered all of its tail.
+  The row summing_excursion holds the difference of the summing nodes in phi2
+  within 140 mV, so ota1 may slew briefly at the start of phi2 but never loses
+  its input pair; it then settles linearly within the phase. Over whole
+  conversions (conv bench, schematic, CI run of commit 8f170ea) the difference
+  peaks at 104.4 mV at tt and 96.0 mV at ff, but at 145.4 mV at ss, in cycles
+  with bs = 1, which is over the limit and on the pending list. A slower
+  turn-on of the VEB2 bus's move switch, which lets ota1 follow the step, is the
+  fix to try next.
 
 Bus decode from a level of bs
   Cause: the bus lines were NAND gates of phi2d with bs and bsb, so a bs
@@ -97,7 +102,7 @@ Bus decode from a level of bs
   rise of phic until phi2 rises, and each line's sample and move switches wait
   for each other to open. The bus_decode bench holds bs at 0.50, 0.45 and 0.55
   of the supply through phi2d; the two switches of a line never reach more
-  than a few millivolts together.
+  than 10.1 mV together (schematic, CI run of commit 8f170ea).
 
 Conversion slower than its CPU budget
   Cause: a cycle costs about 1,400 accepted time points, almost all in bursts
@@ -110,9 +115,9 @@ Conversion slower than its CPU budget
   about 1,500 points. Slower edges from the logic's bridges and larger
   maximum steps changed the iterations by under 1%. Device bypass cuts the
   load time by about a quarter at the same bits. A conversion still takes
-  34 to 38 minutes of one core (conv bench cpu_minutes at the three corners,
-  with seven other runs beside them), over the 20-minute aim of DR8; it stays
-  on the pending list.
+  35 to 44 minutes of one core (conv bench cpu_minutes at the three corners,
+  in signoff sim runs and in the CI run of commit 8f170ea), over the 20-minute
+  aim of DR8; it stays on the pending list.
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs
@@ -121,10 +126,11 @@ x1 at its rail
   held decision and the emitter decoupling, x1 peaks at 0.414 V at tt, 0.409 V
   at ss and 0.379 V at ff, and the codes are 990, 907 and 1123 against ideals
   of 990.40, 906.60 and 1122.90 (conv bench, schematic, signoff sim at each
-  corner). An earlier run at tt with the held decision and the new bus lines,
-  but before the emitter decoupling and the move of the latch window, under
-  Gear at 1e-4 without bypass, gave code 990 against 989.49 with x1 at 0.488 V and took 60.8
-  minutes of one core.
+  corner and again in the CI run of commit 8f170ea). An earlier run at tt with
+  the held decision and the new bus lines, but before the emitter decoupling
+  and the move of the latch window, under Gear at 1e-4 without bypass, gave
+  code 990 against 989.49 with x1 at 0.488 V and took 60.8 minutes of one
+  core.
 
 rst drop at ff after a release
   The latched rst dropped for 80 ns at ff under trapezoidal integration. Under
