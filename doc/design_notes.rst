@@ -115,9 +115,9 @@ Conversion slower than its CPU budget
   about 1,500 points. Slower edges from the logic's bridges and larger
   maximum steps changed the iterations by under 1%. Device bypass cuts the
   load time by about a quarter at the same bits. A conversion still takes
-  35 to 44 minutes of one core (conv bench cpu_minutes at the three corners,
-  in signoff sim runs and in the CI run of commit 8f170ea), over the 20-minute
-  aim of DR8; it stays on the pending list.
+  35 to 51 minutes of one core (conv bench cpu_minutes at the three corners,
+  in signoff sim runs and in the CI runs of commits 8f170ea and e7a70b3), over
+  the 20-minute aim of DR8; it stays on the pending list.
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs

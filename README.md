@@ -36,7 +36,7 @@ Every figure below comes from a transient or AC run of the xschem schematics
 with the kit's models, junction areas and the estimated wire loads of `spice/`.
 No block is drawn yet, so none comes from an extracted layout, and the model
 does not exist yet. Unless a row says otherwise, the figures are from the run of
-.ci/run on a clean clone of commit 8f170ea, at the corners tt (1.8 V, 27 C),
+.ci/run on a clean clone of commit e7a70b3, at the corners tt (1.8 V, 27 C),
 ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
 
 | Row | Limit | Result | Bench | Source |
@@ -59,7 +59,7 @@ ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
 | control_order (project) | at least 20 ns | 62.3 (ff) to 137.2 ns (ss) | phase_gen | schematic |
 | conv_latch_changes (project) | 0 | 0 at every corner | conv | schematic |
 | wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic |
-| bus_decode (project) | at most 0.2 V | 3.8 to 10.1 mV | bus_decode | schematic |
+| bus_decode (project) | at most 0.2 V | 3.7 to 10.3 mV | bus_decode | schematic |
 | summing_excursion (project) | at most 140 mV | tt 104.4, ff 96.0, **ss 145.4: not met** | conv | schematic |
 | agreement, temperature_error, temperature_error_mismatch, logic_bench, flow rows | | not built yet | | |
 
@@ -78,14 +78,14 @@ estimate; the hardened logic's figure comes with the flow, DR5).
 ![Ideal code of the schematic sensor](doc/plots/sensor_code.png)
 
 The conversion plot is drawn by `scripts/plot_results.py` from the conv bench's
-record of a `signoff sim` run at tt of the deck of commit 8f170ea (code 990, the
-same as in CI), and the sensor plot from the trim bench's points at tt, 1.8 V
+record of a `signoff sim` run at tt of the circuit of commit 8f170ea (code 990,
+the same as in CI), and the sensor plot from the trim bench's points at tt, 1.8 V
 (schematic).
 
 The reference is also started at the lowest and highest trim codes by
 `make bias-startup-codes` (startup bench, schematic, supply ramp from 0 V), which
-is outside CI. Its last run, before the emitter lines were decoupled, gave these
-master currents after the ramp:
+is outside CI. Its run on commit e7a70b3 gave these master currents after the
+ramp, the same as before the emitter lines were decoupled:
 
 | Corner | trim 0000 | trim 1111 |
 |---|---|---|
@@ -99,7 +99,7 @@ the least room.
 `make conv-mismatch`, outside CI, runs the conversion at tt nominally and with two
 fixed mismatch samples of every device, each against the ideal code of its own
 sampled emitter voltages, so DEM and chopping meet mismatch on transistors. Its
-run on commit 8f170ea gave:
+run on the circuit of commit 8f170ea gave:
 
 | Run | Code | Ideal code | Error | x1 peak | Latch changes |
 |---|---|---|---|---|---|
@@ -133,9 +133,9 @@ the schematic sensor at the typical corner.
 
 The project needs `signoff`, the sign-off command installed on the CI machine.
 `make test` ends with `signoff run signoff/padtempadc.toml`, whose last line is
-the verdict. Only SIGNOFF PASS is signed off. The run of .ci/run on a clean
-clone of commit 8f170ea ended in SIGNOFF OPEN: every failing item is on the
-pending list, `signoff/pending`, and the planted faults passed 3 of 3.
+the verdict. Only SIGNOFF PASS is signed off. The runs of .ci/run on clean
+clones of commits 8f170ea and e7a70b3 ended in SIGNOFF OPEN: every failing item
+is on the pending list, `signoff/pending`, and the planted faults passed 3 of 3.
 
 `signoff/padtempadc.toml` includes the specification's locked rows
 (`signoff/padtempadc.limits.toml`), lists the leaf cells and names the benches.
@@ -153,29 +153,30 @@ that chose these settings.
 
 ## CPU time
 
-From the run of .ci/run on a clean clone of commit 8f170ea on an 8-core machine,
-with three further conversions (`make conv-mismatch`) running beside it from its
-eighteenth minute. The conv figure is the bench's own cpu_minutes; the others are
-the span of each run's files, one ngspice thread a run.
+From the run of .ci/run on a clean clone of commit e7a70b3 on an 8-core machine,
+with nothing else running. The conv figure is the bench's own cpu_minutes; the
+others are the span of each run's files, one ngspice thread a run.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| conv | 3 corners | 41.8 (ff), 43.3 (tt), 44.0 (ss) min of CPU |
-| wake | 3 corners, two releases each | 4.0 to 4.4 min |
-| pd | ff | 2.5 min |
-| phase_gen | 3 corners | 1.4 to 1.8 min |
-| int1_chop | 2 mismatch samples at tt | 2.1 and 2.2 min |
-| bus_decode | 3 corners | about 0.5 min |
+| conv | 3 corners | 47.8 (tt), 50.2 (ff), 50.8 (ss) min of CPU |
+| wake | 3 corners, two releases each | 4.7 to 5.1 min |
+| pd | ff | 3.5 min |
+| phase_gen | 3 corners | 1.5 to 1.6 min |
+| int1_chop | 2 mismatch samples at tt | 2.4 and 2.3 min |
+| bus_decode | 3 corners | 0.5 to 0.6 min |
 | trim | 3 corners x 3 supplies, nominal and 8 samples (81 runs) | under 0.1 min |
 | ota1, ota2, startup | 3 corners each | under 0.1 min |
 | logic | once | under 0.1 min |
-| faults | 3 planted faults | 2.7 min in all |
+| faults | 3 planted faults | 2.5 min in all |
 
-The whole of .ci/run took 48.5 minutes of wall time, over the 45-minute aim; the
-three conversions set that time, and a conversion takes about 35 to 44 minutes of
-one core against an aim of 20 (conv_cpu_time on the pending list). On a 2-core
-machine the three conversions alone would need about 85 minutes of wall time,
-and .ci/run about 100 to 110 minutes, close to the 120-minute limit of CI.
+The whole of .ci/run took 54.7 minutes of wall time, over the 45-minute aim; the
+three conversions set that time. The same conversions took 41.8 to 44.0 minutes
+of CPU in the run of commit 8f170ea, so the machine's speed moves these figures
+by about a sixth. A conversion takes about 42 to 51 minutes of one core against
+an aim of 20 (conv_cpu_time on the pending list). On a 2-core machine the three
+conversions alone would need about 100 minutes of wall time, and .ci/run about
+100 to 120 minutes, at or near the 120-minute limit of CI.
 
 ## Layout of the project
 
