@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists test test-python conv
-all: netlists cosim synth
+all: netlists layout cosim synth
 
 netlists: $(NETLISTS)
 
@@ -22,9 +22,14 @@ build/xschem/%.spice: xschem/%.sch
 # phase_gen draws its gates from the pg_* cells
 build/xschem/phase_gen.spice: $(wildcard xschem/pg_*.sch xschem/pg_*.sym)
 
-# The project's tests: its own measurement and logic tests, then the whole sign-off
+# The project's tests: its own measurement and logic tests, then each drawn
+# cell's sign-off and the whole macro's
+DRAWN_CONFIGS = $(LAYOUT_CELLS:%=signoff/%.toml)
+
 test: all test-python test-logic
-	signoff run signoff/padtempadc.toml
+	@status=0; for config in $(DRAWN_CONFIGS) signoff/padtempadc.toml; do \
+	  echo "sign-off of $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 test-python:
 	python3 -m unittest discover -s tests -p 'test_*.py'

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import bias_point  # noqa: E402
 import phase_lines  # noqa: E402
 from measure import int1_charge  # noqa: E402
 
@@ -21,7 +22,7 @@ def say(text):
     print(f"int1_chop: {text}", flush=True)
 
 
-def int1_deck(header, netlist, lines, vdd):
+def int1_deck(header, netlist, lines, vdd, bias):
     controls = " ".join(phase_lines.INT1_LINES)
     cards = [
         "* int1 chopper run",
@@ -36,10 +37,9 @@ def int1_deck(header, netlist, lines, vdd):
         "* int2 as the load of int1",
         "xint2 x1p x1n vcm ibias2 rst rstb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db x2p x2n VDD 0 int2",
         "",
-        "* supply, OTA references and common mode",
+        "* supply, OTA references from the trimmed reference, and common mode",
         f"vdd VDD 0 {vdd}",
-        "iib VDD ibias 250n",
-        "iib2 VDD ibias2 100n",
+        *bias,
         f"vvcm vcm_src 0 {vdd / 2}",
         "rvcm vcm_src vcm 5k",
         "",
@@ -75,7 +75,7 @@ def int1_deck(header, netlist, lines, vdd):
     return "\n".join(cards + [".end", ""])
 
 
-def offset_deck(header, netlist, vdd):
+def offset_deck(header, netlist, vdd, bias):
     return "\n".join([
         "* ota1 offset",
         f'.include "{header}"',
@@ -84,7 +84,7 @@ def offset_deck(header, netlist, vdd):
         "* ota1 first and alone, in unity feedback: outp to inn, outn to inp",
         "xota outn outp outp outn cmc ibias VDD 0 ota1",
         f"vdd VDD 0 {vdd}",
-        "iib VDD ibias 250n",
+        *bias,
         "",
         "* Hold the output common mode at vdd/2 in place of the switched-capacitor CMFB",
         f"ecm cmc 0 value={{v(ibias) + 4*((v(outp) + v(outn))/2 - {vdd / 2})}}",
@@ -119,6 +119,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     seed = os.environ.get("SIGNOFF_SEED", "")
 
     # Make the matched header from the seeded one
@@ -132,8 +133,12 @@ def main():
     lines = phase_lines.Lines(bits)
     say(f"seed {seed}, {len(bits)} cycles, {sum(bits)} ones")
 
+    # Bias both OTAs from the reference at this seed's trimmed code
+    code, point, bias = bias_point.bias_cards(header, netlist, folder, vdd, temp, {"iota1": "ibias", "iota2": "ibias2"})
+    say(f"trim code {code}, master {point['master_na']:.1f} nA")
+
     # Measure ota1's offset at this seed
-    text, seconds = simulate(offset_deck(header, netlist, vdd), "offset", folder)
+    text, seconds = simulate(offset_deck(header, netlist, vdd, bias), "offset", folder)
     found = re.search(r"(?m)^v\(outp\)-v\(outn\)\s*=\s*(\S+)", text)
     if not found:
         raise SystemExit("int1_chop: the offset run printed no output voltage")
@@ -143,7 +148,7 @@ def main():
     # Run int1 with mismatch, then matched
     records = {}
     for name, path in (("mismatched", header), ("matched", matched)):
-        text, seconds = simulate(int1_deck(path, netlist, lines, vdd), name, folder)
+        text, seconds = simulate(int1_deck(path, netlist, lines, vdd, bias), name, folder)
         records[name] = int1_charge.read_samples(text)
         second = int1_charge.read_samples(text, "x2")
         ratio = int1_charge.ratio(records[name], bits)
@@ -159,5 +164,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError) as error:
+    except (RuntimeError, ValueError, OSError, bias_point.trim.SimulationError) as error:
         raise SystemExit(f"int1_chop: {error}")

@@ -29,17 +29,13 @@ rsn sn x1n 1e9
 ecm cmcdc 0 value={v(ibias) + (v(x1p) + v(x1n))/2 - v(vcm)}
 rcm cmcdc cmc 1e9
 
-* supply, ota1 reference and common mode
+* supply and common mode; ibias, e1 and e2 come from the reference that benches/ota_loop.py puts in front
 vdd VDD 0 {vdd}
-iib VDD ibias 250n
 vvcm vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 5k
 
-* sensor pair
-ie1 VDD e1 0.25u
-ie2 VDD e2 2u
-xq1 0 0 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+* sensor pair on the reference's emitter currents
+xsensor e1 e2 0 pnp_pair
 
 * phase and control lines
 vsel0 sel0_src 0 dc {vdd}

@@ -26,9 +26,8 @@ rsn s2n bn 1e9
 ecm cmcdc 0 value={v(vref) + (v(bp) + v(bn))/2 - v(vcm)}
 rcm cmcdc cmc 1e9
 
-* supply, ota2 reference and common mode
+* supply and common mode; ibias comes from the reference that benches/ota_loop.py puts in front
 vdd VDD 0 {vdd}
-iib VDD ibias 100n
 vvcm vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 5k
 

@@ -30,8 +30,10 @@ save i(vsupply)
 
 * Run long enough for the floating nodes to settle, then average the last windows;
 * the phases are static in power-down, so 5 us steps between clock edges suffice,
-* and the current is averaged over whole clock periods
-tran 1u 2.2m 0 5u
+* and the current is averaged over whole clock periods. Every source starts at 0 V, so the
+* run starts from all nodes at 0 V (uic): the operating point at zero supply found the
+* comparator's floating tail at 117 kV through the resistor bodies at ss, 70 C.
+tran 1u 2.2m 0 5u uic
 let supply = -i(vsupply)
 wrdata powerdown.txt supply
 .endc

@@ -28,7 +28,18 @@ def main():
         units = [name for name in margins if name.startswith(f"ie2_{role}_")]
         margins[f"ie2_{role}"] = min(margins.pop(name) for name in units)
 
+    # Step size and order of the 16 codes
+    largest_step, monotonic = trim.step_figures(currents)
+
+    # res_xhigh_po's coefficient as simulated and as the kit states it
+    print("comparing res_xhigh_po's temperature coefficient with the kit's", file=sys.stderr)
+    tc_sim, tc_kit = trim.resistor_tc(header, workdir)
+
     print(f"code = {code}")
+    print(f"largest_step_pct = {largest_step:.3f}")
+    print(f"monotonic = {int(monotonic)}")
+    print(f"res_tc_sim_ppm = {tc_sim:.1f}")
+    print(f"res_tc_kit_ppm = {tc_kit:.1f}")
     print(f"master_search_na = {currents[code]:.3f}")
     print(f"master_na = {point['master_na']:.3f}")
     print(f"error_pct = {trim.error_pct(point['master_na']):.4f}")
@@ -39,6 +50,9 @@ def main():
     print(f"ve2 = {point['ve2']:.5f}")
     for name, margin in margins.items():
         print(f"vsd_margin_{name}_mv = {margin:.1f}")
+    least = min(margins, key=margins.get)
+    print(f"least VSD margin in {least}", file=sys.stderr)
+    print(f"vsd_margin_least_mv = {margins[least]:.1f}")
 
 
 if __name__ == "__main__":

@@ -90,10 +90,14 @@ Summing nodes that jumped at the start of phi2
   within 140 mV, so ota1 may slew briefly at the start of phi2 but never loses
   its input pair; it then settles linearly within the phase. Over whole
   conversions (conv bench, schematic, CI run of commit 8f170ea) the difference
-  peaks at 104.4 mV at tt and 96.0 mV at ff, but at 145.4 mV at ss, in cycles
-  with bs = 1, which is over the limit and on the pending list. A slower
-  turn-on of the VEB2 bus's move switch, which lets ota1 follow the step, is the
-  fix to try next.
+  peaked at 104.4 mV at tt and 96.0 mV at ff, but at 145.4 mV at ss, in cycles
+  with bs = 1, over the limit. With ota1, cmfb1 and cap_array1 extracted and
+  the iota2 cascode removed (R6), the conv bench gives 99.9 mV at tt,
+  111.9 mV at ss and 87.2 mV at ff (signoff sim at each corner), so the row is
+  met. The extracted array puts about 140 fF more on each input group's top
+  node than its 13 units (1880 fF against 1742 fF), which takes up part of the
+  step before ota1 answers; the runs did not separate that from the other
+  changes.
 
 Bus decode from a level of bs
   Cause: the bus lines were NAND gates of phi2d with bs and bsb, so a bs
@@ -132,10 +136,33 @@ x1 at its rail
   code 990 against 989.49 with x1 at 0.488 V and took 60.8 minutes of one
   core.
 
+Crossings of the ranges
+  `make crossings` runs the shortest bench of each block (startup, trim,
+  phase_gen, bus_decode, pd, ota1, ota2) at ss at 70 C, at ff at 0 C and
+  1.62 V, and with the passives against the transistors (ss with resistors
+  and capacitors low, ff with both high), outside CI. In its run on the
+  circuit committed with the drawn cells, every row is met at every crossing
+  except bias_trim at the two temperature crossings, where the bench reads
+  the master current at 70 C and 0 C against its 35 C target (+10.9% and
+  -9.5%). That is the current's drift over temperature, which the row does
+  not bound: it is stated at 35 C, where the part is trimmed. The power-down
+  failure that the first crossing run found has its own note below.
+
 rst drop at ff after a release
   The latched rst dropped for 80 ns at ff under trapezoidal integration. Under
   the settings above and with the latch window in phi1d, the wake bench at ff
   counts no latch change and gives 91.8 us (wake bench, ff, schematic).
+
+Power-down current at ss, 70 C
+  Cause: the pd bench's operating point at zero supply found the comparator's
+  tail nodes, which float while phic is low, at 117 kV through the bodies of
+  its degeneration resistors (res_xhigh_po), with the input pair's sources
+  below ground, and the transient kept that state: 42.7 uA at ss, 1.62 V,
+  70 C (`make crossings`). The same deck under ngspice's default
+  compatibility mode gave 2 nA, and finer maximum steps (1 us and 0.2 us) did
+  not remove it, so it was the operating point and not the step. Fix: every
+  source of the pd bench starts at 0 V, so the bench starts its transient from
+  all nodes at 0 V (uic); the crossing then gives 2.15 nA.
 
 Bias
 ----
@@ -165,6 +192,42 @@ Start-up from the zero-current state
   high and coupled up by a 0.2 pF capacitor on the ramp, discharged once the
   NMOS gate rises. The startup bench's planted fault (the kick capacitor tied to
   VSS) shows the current staying near zero without it.
+
+ota2's bias cascode without room
+  Cause: bias_dist fed iota2 through a cascode, and ota2's input stack is two
+  stacked diodes, so at ss, 1.62 V the cascode sat in triode (a margin of
+  -32.9 mV at 35 C, trim bench with the stand-in diode, second review R6).
+  The trim bench had loaded each output with one stand-in diode, which hid
+  it. Fix: the iota2 cascode is removed, and the trim bench loads each output
+  with its block's own input stack. At ss, 0 C, 1.62 V the least margin is
+  then 85 mV (the output to the core's second NMOS) and iota2 keeps 205 mV
+  (trim bench, schematic, `make bias-crossings`).
+
+Trim step and the resistor's temperature coefficient
+  The trim bench prints the largest step between adjacent codes as a share of
+  the lower current: 5.17% at ss and 5.18% at ff, with every code monotonic
+  (schematic, signoff sim of the trim bench at 35 C and 1.62 to 1.98 V), under
+  the 8% of the specification. It also prints the temperature coefficient of
+  res_xhigh_po over 0 to 70 C, as ngspice simulates it (-0.4 ppm/K, the body
+  is a behavioural resistor that drops it) and as the kit's model states it
+  (tc1 of -1.47e-3 less 5e-7 a sheet ohm, so about -2,480 ppm/K at tt and
+  -2,630 ppm/K at ss with the high resistor corner).
+
+Master current in silicon
+  The beta multiplier sets its current by I = 2 / (μn Cox (W/L) R²) (1 - 1/√K)²,
+  so it moves with the resistor's coefficient twice and against the
+  mobility's. The simulation keeps R fixed over temperature and shows only the
+  mobility term. With the kit's coefficient R falls by about 16% from 0 to
+  70 C, which raises the master current by about 30% from 35 to 70 C and
+  lowers it by about 16% from 35 to 0 C, beyond what the simulation shows.
+  IE2/IE1 is a mirror ratio and does not move, so ΔVEB is unchanged, but both
+  VEBs rise by kT/q ln(I/I35): about 8 mV at 70 C and -4 mV at 0 C. With
+  μ = 12ΔVEB / (12ΔVEB + VEB2) and a denominator near 1.25 V, the first-order
+  estimate after a one-point trim at 35 C is an error of about -2.5 C at 70 C
+  and +1 C at 0 C, more than the temperature_error row allows. The
+  real-number model carries the kit's coefficient, so its temperature error
+  rows will give the figure; a resistor with a smaller coefficient in
+  bias_core, or a second trim point, is the repair to weigh then.
 
 Kit devices repeated with m=
   The kit's own device instances in bias_core and bias_dist use m= for their
@@ -253,6 +316,52 @@ Charge injection that the chopper does not cancel
   nodes outside the chopper, so any mismatch between the sides is not
   cancelled. Fix: those switches are minimum size and equal on both sides; the
   bus switches are minimum lvt NMOS, sized only for the bus currents.
+
+Layout of the first integrator
+------------------------------
+
+The three drawn cells are written by short Magic scripts in layout/ (`make
+layout`), and every bench that holds them simulates their extraction with
+capacitance only. Figures below are from each cell's own configuration
+(signoff run, extracted, at tt, ss and ff).
+
+cap_array1 pattern
+  The 64 units of 8 by 8 um sit on a 12 um pitch: a ring of 28 dummies with
+  both plates on VSS, and a 6 by 6 core of 13 input units and 5 integration
+  units a side. The script draws the P side's units and wires, then the same
+  shapes turned 180 degrees about the centre for the N side, so the two
+  sides' top-plate routes are alike in length, layer and crossing. A group of
+  13 or 5 units on an even grid cannot have its centroid on the centre, so the
+  pattern takes the nearest it can: the input groups' centroids are 0.92 um
+  apart in x and 2.77 um in y, the integration groups' 2.4 um in each axis.
+  Both sides' top plates extract to the same capacitance (1880.1 fF input and
+  730.9 fF integration at tt), and the planted fault that marks one integration unit
+  as an input unit fails LVS.
+
+Substrate under the array
+  Cause: the first cut of cap_array1 had no substrate contact, so Magic put
+  the plates' and lines' capacitance to the substrate on a floating node
+  (156 fF to VSS), which a bench would not load. Fix: a substrate tap under
+  each VSS spine.
+
+cmfb1 sense error
+  The cmfb1_sense bench drives the outputs 50 mV above and below vcm with
+  0.4 V of differential swing and reads cmc after 60 cycles against vref plus
+  the outputs' common mode less vcm. The schematic gives 4.4 mV at tt and
+  9.2 mV at ff; the extraction adds 2 to 4 mV from the coupling of the phase
+  tracks into cmc (6.8 mV at tt and 12.8 mV at ff). The row's 20 mV is a tenth
+  of the 0.21 V that each output moves about vcm.
+
+Phase margin read a whole turn off
+  Cause: in ota1's hold configuration alone, the loop gain turns through
+  +180 degrees between 10 Hz and 1 kHz, where it is still above 70 dB (the DC
+  law that holds cmc through 1 Gohm leaves a pair of right-half-plane poles in
+  the broken loop). The margin measurement unwrapped the phase from DC and
+  read 425 degrees, so the least of hold and integration was taken from the
+  integration phase (88 degrees) and hid hold's 64.5 degrees. Fix: the
+  measurement takes the lag at the crossing within one turn; its tests hold a
+  loop with a whole turn above unity gain, in both directions, and a loop that
+  lags past 180 degrees.
 
 Logic
 -----

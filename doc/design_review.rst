@@ -219,25 +219,38 @@ Review of the macro converting at typical
    * - R5
      - The ota1, ota2 and int1_chop benches take ideal bias currents.
      - minor
-     - Not done yet: the benches still take bench sources.
-     - Pending (review_r5).
+     - A shared bench helper trims bias_core at the corner, finds its
+       operating point at the trimmed code and puts bias_core and bias_dist in
+       front of each deck, with the unused outputs loaded by their blocks'
+       input stacks. ota1's bench also takes its emitter lines from pnp_pair on
+       the reference's currents.
+     - Schematic and extracted int1 cells: the ota1, ota2 and int1_chop benches
+       print the trim code they ran at (rows ota1_phase_margin, ota1_gain,
+       ota2_phase_margin, int1_chop_offset).
    * - R6
      - ota2's bias cascode is in triode at ss, 1.62 V, 0 C, and the trim bench
        loads iota2 with a stand-in diode.
      - minor
-     - Not done yet.
-     - Pending (review_r6).
+     - The iota2 cascode is removed, because ota2's two stacked diodes leave it
+       no room at 1.62 V. The trim bench loads each output with its block's
+       own input stack (ota1's bias diode, ota2's two stacked diodes,
+       vcm_gen's input).
+     - Schematic: the trim bench prints the least source-drain margin of the
+       output stacks (row bias_room, at least 0 mV at every corner).
    * - R7
      - Nothing records that ngspice drops the temperature coefficient of
        res_xhigh_po.
      - minor
-     - Not done yet.
-     - Pending (review_r7).
+     - The trim bench reads the kit's tc1 and tc2 for the resistor body and
+       prints them beside the simulated coefficient. The design notes say what
+       the master current does in silicon.
+     - Schematic: the trim bench prints res_tc_sim_ppm and res_tc_kit_ppm.
    * - R8
      - The trim step limit of the specification has no figure.
      - minor
-     - Not done yet.
-     - Pending (review_r8).
+     - The trim bench prints the largest step between adjacent codes, as a
+       share of the lower current, and whether the codes are monotonic.
+     - Schematic: rows trim_step (at most 8 %) and trim_monotonic.
    * - R9
      - A conversion costs 40 to 65 CPU minutes.
      - serious

@@ -77,7 +77,12 @@ def margins(frequency, gain):
             share = low / (low - high)
             crossing = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
             angle = unwrapped[k - 1] + share * (unwrapped[k] - unwrapped[k - 1])
-            return 180 + math.degrees(angle), crossing, 20 * math.log10(abs(gain[0]))
+            # Take the lag at the crossing within one turn. A whole turn that the
+            # phase makes where the gain is far above unity (an open loop with a
+            # pair of right-half-plane poles, such as a DC law on a floating node)
+            # does not change the margin.
+            lag = (-math.degrees(angle)) % 360
+            return 180 - lag, crossing, 20 * math.log10(abs(gain[0]))
     raise ValueError("the loop gain never falls through unity in the sweep")
 
 

@@ -34,7 +34,6 @@ STACKS = [
     ("iota1_main", "xdist.xmo1", "pfet_01v8_lvt"),
     ("iota1_cascode", "xdist.xmo1c", "pfet_01v8_lvt"),
     ("iota2_main", "xdist.xmo2", "pfet_01v8_lvt"),
-    ("iota2_cascode", "xdist.xmo2c", "pfet_01v8_lvt"),
     ("ivcm_main", "xdist.xmv", "pfet_01v8_lvt"),
     ("ivcm_cascode", "xdist.xmvc", "pfet_01v8_lvt"),
 ]
@@ -109,6 +108,27 @@ def _models(header, vdd, temp):
     return lines + [f".temp {temp:g}", f".param vdd={vdd:g}", ".option method=gear"]
 
 
+# The devices that each bias output drives in its block: ota1's XM0, ota2's XM0 over XM1, vcm_gen's XMNI
+def _nfet(name, drain, gate, source, width, length, fingers=1):
+    area, perimeter = width / fingers * 0.29, 2 * (width / fingers + 0.29)
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    return (f"{name} {drain} {gate} {source} 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} nf={fingers} "
+            f"ad={drains * area:.4g} as={sources * area:.4g} pd={drains * perimeter:.4g} ps={sources * perimeter:.4g}")
+
+
+def input_stacks(nodes):
+    """Kit devices that load each named bias output as its block's input does; nodes maps output to net."""
+    cards = []
+    if "iota1" in nodes:
+        cards.append(_nfet("xload_ota1", nodes["iota1"], nodes["iota1"], 0, 2, 8))
+    if "iota2" in nodes:
+        cards += [_nfet("xload_ota2", nodes["iota2"], nodes["iota2"], "load_ota2_ref", 8, 0.5),
+                  _nfet("xload_ota2_ref", "load_ota2_ref", "load_ota2_ref", 0, 2, 8, 2)]
+    if "ivcm" in nodes:
+        cards.append(_nfet("xload_vcm", nodes["ivcm"], nodes["ivcm"], 0, 2, 4))
+    return cards
+
+
 def _circuit(netlist, vdd, code):
     lines = [f".include {Path(netlist).resolve()}", "",
              "* supply, power-down release and trim pins",
@@ -122,10 +142,8 @@ def _circuit(netlist, vdd, code):
               "vie1 ie1_out e1 0",
               "vie2 ie2_out e2 0",
               "xsensor e1 e2 0 pnp_pair", "",
-              "* input diodes of the blocks that take iota1, iota2 and ivcm",
-              "xload1 iota1 iota1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              "xload2 iota2 iota2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-              "xload3 ivcm ivcm 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58"]
+              "* the blocks' own input stacks on iota1, iota2 and ivcm",
+              *input_stacks({"iota1": "iota1", "iota2": "iota2", "ivcm": "ivcm"})]
     return lines
 
 
@@ -159,7 +177,7 @@ def point_deck(header, netlist, workdir, code, vdd, temp, name="trim_point"):
     saves = " ".join(f"@m.{instance}.msky130_fd_pr__{device}[{part}]" for _, instance, device in STACKS for part in ("vds", "vdsat"))
     lines = [f"* bias point at code {code}, {vdd:g} V and {temp:g} C", *_models(header, vdd, temp),
              *_circuit(netlist, vdd, code), "", ".control", "set num_threads=1",
-             f"save i(vmaster) i(vie1) i(vie2) e1 e2 {saves}",
+             f"save i(vmaster) i(vie1) i(vie2) e1 e2 xcore.gate_p xcore.gate_n {saves}",
              f"tran 100n {STOP:g} 0 500n",
              f"meas tran master find i(vmaster) at={FINAL:g}",
              f"meas tran early find i(vmaster) at={EARLY:g}",
@@ -167,6 +185,8 @@ def point_deck(header, netlist, workdir, code, vdd, temp, name="trim_point"):
              f"meas tran ie2 find i(vie2) at={FINAL:g}",
              f"meas tran ve1 find v(e1) at={FINAL:g}",
              f"meas tran ve2 find v(e2) at={FINAL:g}",
+             f"meas tran gate_p find v(xcore.gate_p) at={FINAL:g}",
+             f"meas tran gate_n find v(xcore.gate_n) at={FINAL:g}",
              *probes, ".endc"]
     return _write(workdir, name, lines)
 
@@ -191,10 +211,10 @@ def operating_point(header, netlist, workdir, code, vdd, temp, name="trim_point"
     """Master, emitter currents (nA), emitter voltages (V) and stack margins (mV) after a pd release."""
     log = run_ngspice(point_deck(header, netlist, workdir, code, vdd, temp, name), workdir)
     margins = [f"margin_{figure}" for figure, _, _ in STACKS]
-    values = read_values(log, ["master", "early", "ie1", "ie2", "ve1", "ve2", *margins])
+    values = read_values(log, ["master", "early", "ie1", "ie2", "ve1", "ve2", "gate_p", "gate_n", *margins])
     _check_settled(values["master"], values["early"], "the master current")
     point = {"master_na": values["master"] * 1e9, "ie1_na": values["ie1"] * 1e9, "ie2_na": values["ie2"] * 1e9,
-             "ve1": values["ve1"], "ve2": values["ve2"]}
+             "ve1": values["ve1"], "ve2": values["ve2"], "gate_p": values["gate_p"], "gate_n": values["gate_n"]}
     point["margins_mv"] = {name[len("margin_"):]: values[name] * 1e3 for name in margins}
     return point
 
@@ -203,3 +223,61 @@ def sensor_point(header, netlist, workdir, code, vdd, temp):
     """Settled VE1 and VE2 (V) and IE1 and IE2 (A) of bias_core, bias_dist and pnp_pair with the code set."""
     point = operating_point(header, netlist, workdir, code, vdd, temp, name=f"sensor_{code}_{vdd:g}_{temp:g}")
     return {"ve1": point["ve1"], "ve2": point["ve2"], "ie1": point["ie1_na"] * 1e-9, "ie2": point["ie2_na"] * 1e-9}
+
+
+def step_figures(currents):
+    """Largest step between neighbouring codes, in % of the lower current of the two, and whether the
+    currents rise or fall with the code throughout (True for a strictly monotonic list)."""
+    if len(currents) < 2:
+        raise ValueError("a step needs at least two codes")
+    if any(not math.isfinite(current) or current <= 0 for current in currents):
+        raise ValueError("every current must be positive and finite")
+    steps = [later - earlier for earlier, later in zip(currents, currents[1:])]
+    largest = max(abs(step) / min(earlier, later) * 100
+                  for step, earlier, later in zip(steps, currents, currents[1:]))
+    monotonic = all(step > 0 for step in steps) or all(step < 0 for step in steps)
+    return largest, monotonic
+
+
+# res_xhigh_po body model as the kit writes it, and the colder and hotter ends of the bench's range
+KIT_BODY = re.compile(r"(?im)^\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^}\n]*\}|\S+)\s+tc2\s*=\s*(\{[^}\n]*\}|\S+)")
+TC_TEMPS = (0.0, 35.0, 70.0)
+
+
+def kit_body_model(header):
+    """tc1 and tc2 of res_xhigh_po's body, as text, from the resistor models that the header includes."""
+    for line in Path(header).read_text().split("\n"):
+        found = re.match(r'(?i)\s*\.include\s+"?([^"\s]*models_resistors\.spice)', line)
+        if found:
+            match = KIT_BODY.search(Path(found[1]).read_text())
+            if not match:
+                raise SimulationError(f"{found[1]} has no res_xhigh_po body model")
+            return match[1], match[2]
+    raise SimulationError("the header includes no resistor models")
+
+
+def resistor_tc_deck(header, workdir):
+    """res_xhigh_po as simulated, beside a plain resistor with the kit's body coefficients, at three temperatures."""
+    tc1, tc2 = kit_body_model(header)
+    lines = ["* res_xhigh_po temperature coefficient", f".include {Path(header).resolve()}", "",
+             "* the trim string's top segment as simulated", "vsim sim 0 1",
+             "xsim sim 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=88", "",
+             "* the kit's stated body coefficients on a plain resistor", "vkit kit 0 1",
+             "rkit kit 0 kit_body r=1", f".model kit_body r tc1={tc1} tc2={tc2} tnom=25", "",
+             ".control", "set num_threads=1"]
+    for index, temp in enumerate(TC_TEMPS):
+        lines += [f"option temp={temp:g}", "op",
+                  f"let sim_{index} = -1/vsim#branch", f"let kit_{index} = -1/vkit#branch",
+                  f"print sim_{index} kit_{index}"]
+    lines += [".endc"]
+    return _write(workdir, "resistor_tc", lines)
+
+
+def resistor_tc(header, workdir):
+    """(simulated, kit) mean temperature coefficient of res_xhigh_po from 0 to 70 C, in ppm/K."""
+    log = run_ngspice(resistor_tc_deck(header, workdir), workdir)
+    names = [f"{kind}_{index}" for kind in ("sim", "kit") for index in range(len(TC_TEMPS))]
+    values = read_values(log, names)
+    span = TC_TEMPS[-1] - TC_TEMPS[0]
+    return tuple((values[f"{kind}_2"] - values[f"{kind}_0"]) / (span * values[f"{kind}_1"]) * 1e6
+                 for kind in ("sim", "kit"))

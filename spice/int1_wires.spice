@@ -14,9 +14,7 @@ c_dp dp VSS 25f
 c_dn dn VSS 25f
 c_vp vp VSS 25f
 c_vn vn VSS 25f
-* common top nodes of the 13 units, 150 um
-c_tp tp VSS 15f
-c_tn tn VSS 15f
+* tp and tn run inside cap_array1, whose extraction carries them
 * summing nodes from the array to the chopper, 80 um
 c_sp sp VSS 8f
 c_sn sn VSS 8f

@@ -1,5 +1,6 @@
 """Tests of the loop-gain margins"""
 
+import cmath
 import math
 import os
 import subprocess
@@ -83,6 +84,29 @@ class Margins(unittest.TestCase):
         self.assertAlmostEqual(crossing / expected_crossing, 1, delta=0.005)
         self.assertAlmostEqual(gain_db, 60, delta=0.01)
         self.assertGreater(abs(analytic(1000, pole1, pole2 / 2)[0] - pm), 5)
+
+    def test_turn_at_high_gain(self):
+        print("checking that a whole turn of phase far above unity gain leaves the margin")
+        pole1, pole2 = 2 * math.pi * 1e3, 2 * math.pi * 2e6
+        expected_pm, expected_crossing = analytic(1000, pole1, pole2)
+        for turn in (1, -1):
+            gain = []
+            for frequency in self.frequencies:
+                s = 2j * math.pi * frequency
+                share = min(max(math.log10(frequency / 10) / 2, 0), 1)
+                gain.append(1000 / ((1 + s / pole1) * (1 + s / pole2)) * cmath.exp(2j * math.pi * turn * share))
+            pm, crossing, _ = margin.margins(self.frequencies, gain)
+            self.assertAlmostEqual(pm, expected_pm, delta=0.3)
+            self.assertAlmostEqual(crossing / expected_crossing, 1, delta=0.005)
+
+    def test_lag_past_half_turn(self):
+        print("checking that a loop lagging past 180 degrees at unity gives a negative margin")
+        pole = 2 * math.pi * 1e4
+        gain = [1e4 / (1 + 2j * math.pi * frequency / pole) ** 3 for frequency in self.frequencies]
+        pm, _, _ = margin.margins(self.frequencies, gain)
+        omega = pole * math.sqrt(1e4 ** (2 / 3) - 1)
+        self.assertAlmostEqual(pm, 180 - 3 * math.degrees(math.atan(omega / pole)), delta=0.5)
+        self.assertLess(pm, -60)
 
     def test_sign_flip_fails(self):
         print("checking that a positive feedback loop is refused")

@@ -1,6 +1,7 @@
 """Trim search: code choice, log reading and error figure"""
 
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -88,6 +89,76 @@ class LogReading(unittest.TestCase):
         with self.assertRaisesRegex(trim.SimulationError, "settled"):
             trim._check_settled(2.50e-7, 2.40e-7, "the master current")
         trim._check_settled(2.500e-7, 2.499e-7, "the master current")
+
+
+class StepFigures(unittest.TestCase):
+    def test_rising_codes_known_answer(self):
+        largest, monotonic = trim.step_figures([100.0, 105.0, 110.0, 121.0])
+        self.assertAlmostEqual(largest, 10.0)
+        self.assertTrue(monotonic)
+
+    def test_falling_codes_take_the_lower_current(self):
+        largest, monotonic = trim.step_figures([121.0, 110.0, 105.0, 100.0])
+        self.assertAlmostEqual(largest, 10.0)
+        self.assertTrue(monotonic)
+
+    def test_largest_step_found_in_both_orders(self):
+        currents = [200.0, 210.0, 240.0, 250.0]
+        self.assertAlmostEqual(trim.step_figures(currents)[0], 30 / 210 * 100)
+        self.assertAlmostEqual(trim.step_figures(currents[::-1])[0], 30 / 210 * 100)
+
+    def test_a_step_back_is_not_monotonic(self):
+        self.assertFalse(trim.step_figures([100.0, 105.0, 104.0, 110.0])[1])
+        self.assertFalse(trim.step_figures([110.0, 104.0, 105.0, 100.0])[1])
+        self.assertFalse(trim.step_figures([100.0, 100.0, 105.0])[1])
+
+    def test_bad_currents_raise(self):
+        for currents in ([], [250.0], [250.0, 0.0], [250.0, float("nan")], [-5.0, 250.0]):
+            with self.assertRaises(ValueError):
+                trim.step_figures(currents)
+
+
+class KitResistorModel(unittest.TestCase):
+    def header(self, folder, model_text):
+        models = Path(folder) / "models_resistors.spice"
+        models.write_text(model_text)
+        header = Path(folder) / "header.spice"
+        header.write_text(f"* tt\n.param MC_MM_SWITCH=0\n.include {models}\n")
+        return header
+
+    def test_body_coefficients_are_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = self.header(folder, ".model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25\n"
+                                         ".model resbody r tc1 = {-1.47e-3-5e-7*rs} tc2 = 2.7e-6 tnom = 25\n")
+            self.assertEqual(trim.kit_body_model(header), ("{-1.47e-3-5e-7*rs}", "2.7e-6"))
+
+    def test_missing_body_model_raises(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = self.header(folder, ".model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25\n")
+            with self.assertRaisesRegex(trim.SimulationError, "body model"):
+                trim.kit_body_model(header)
+
+    def test_header_without_resistor_models_raises(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text("* tt\n.include models_fet.spice\n")
+            with self.assertRaisesRegex(trim.SimulationError, "no resistor models"):
+                trim.kit_body_model(header)
+
+
+class InputStacks(unittest.TestCase):
+    def test_each_output_gets_its_block_devices(self):
+        cards = trim.input_stacks({"iota1": "a", "iota2": "b", "ivcm": "c"})
+        self.assertEqual(len(cards), 4)
+        self.assertTrue(cards[0].startswith("xload_ota1 a a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1"))
+        self.assertTrue(cards[1].startswith("xload_ota2 b b load_ota2_ref 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5"))
+        self.assertIn("w=2 l=8 nf=2", cards[2])
+        self.assertTrue(cards[3].startswith("xload_vcm c c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4"))
+
+    def test_junction_areas_follow_the_fingers(self):
+        card = trim.input_stacks({"iota2": "b"})[1]
+        self.assertIn("ad=0.29 as=0.58", card)
+        self.assertEqual(trim.input_stacks({}), [])
 
 
 if __name__ == "__main__":

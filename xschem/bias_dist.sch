@@ -306,26 +306,15 @@ C {lab_pin.sym} 600 2520 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {iota1 cascode, as ME1C} 440 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2520 0 0 {name=MO2
 L=20 W=1.6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-N 980 2550 980 2570 {lab=mid_o2}
-C {lab_pin.sym} 980 2570 0 1 {name=l105 sig_type=std_logic lab=mid_o2}
+N 980 2550 980 2570 {lab=iota2}
+C {lab_pin.sym} 980 2570 0 1 {name=l105 sig_type=std_logic lab=iota2}
 N 940 2520 900 2520 {lab=gate_p}
 C {lab_pin.sym} 900 2520 0 0 {name=l106 sig_type=std_logic lab=gate_p}
 N 980 2490 980 2470 {lab=VDD}
 C {lab_pin.sym} 980 2470 0 1 {name=l107 sig_type=std_logic lab=VDD}
 N 980 2520 1020 2520 {lab=VDD}
 C {lab_pin.sym} 1020 2520 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {iota2 100 nA, 1.6/20} 860 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2520 0 0 {name=MO2C
-L=1 W=1.6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-N 1400 2550 1400 2570 {lab=iota2}
-C {lab_pin.sym} 1400 2570 0 1 {name=l109 sig_type=std_logic lab=iota2}
-N 1360 2520 1320 2520 {lab=bias_c}
-C {lab_pin.sym} 1320 2520 0 0 {name=l110 sig_type=std_logic lab=bias_c}
-N 1400 2490 1400 2470 {lab=mid_o2}
-C {lab_pin.sym} 1400 2470 0 1 {name=l111 sig_type=std_logic lab=mid_o2}
-N 1400 2520 1440 2520 {lab=VDD}
-C {lab_pin.sym} 1440 2520 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {iota2 cascode 1.6/1} 1280 2580 0 0 0.2 0.2 {}
+T {iota2 100 nA, 1.6/20, uncascoded: ota2's two stacked diodes leave no room for a cascode at 1.62 V} 860 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 2520 0 0 {name=MV
 L=20 W=1.6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1820 2550 1820 2570 {lab=mid_v}

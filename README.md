@@ -32,36 +32,60 @@ pin powers the macro down. The first integrator is chopped around ota1.
 
 ## Results
 
-Every figure below comes from a transient or AC run of the xschem schematics
+The first integrator's core is drawn: ota1, cmfb1 and cap_array1 are Magic
+layouts, and every bench that holds them simulates their extraction
+(capacitance only). The other blocks are simulated from their xschem schematics
 with the kit's models, junction areas and the estimated wire loads of `spice/`.
-No block is drawn yet, so none comes from an extracted layout, and the model
-does not exist yet. Unless a row says otherwise, the figures are from the run of
-.ci/run on a clean clone of commit e7a70b3, at the corners tt (1.8 V, 27 C),
-ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
+The conversion, OTA and power-down figures below come from `signoff sim` runs of
+the circuit of this commit at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and
+ff (1.98 V, 70 C); the bias, wake, phase and chopper figures from the run of
+.ci/run on a clean clone of commit e7a70b3, before the cells were drawn.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| conversion_tt | at most 2 LSB | 0.40 LSB (code 990, ideal 990.40) | conv | schematic |
-| conversion | at most 3 LSB | tt 0.40, ss 0.40 (907 against 906.60), ff 0.10 (1123 against 1122.90) | conv | schematic |
-| conversion_power | at most 20 uW | 12.46 uW at tt: analog 12.26, logic output cells 0.0017, logic by OpenSTA 0.190 (an estimate) | conv | schematic, OpenSTA |
-| powerdown_current | at most 100 nA | 5.1 nA at ff | pd | schematic |
-| wake | at most 100 us | tt 91.9, ss 92.0, ff 91.8 | wake | schematic |
-| bias_trim | within 4% | worst 2.21% (ff, 1.98 V) | trim | schematic |
-| bias_trim_mismatch | within 4% | worst 2.70% (ss, 1.98 V, sample 2) | trim | schematic |
-| ota1_phase_margin | at least 55 deg | 69.3 to 73.0 deg; the row asks for the extracted layout, which is not drawn yet | ota1 | schematic |
-| ota1_cm_phase_margin | at least 45 deg | 79.4 to 80.4 deg | ota1 | schematic |
-| ota2_phase_margin | at least 55 deg | 79.9 to 81.5 deg | ota2 | schematic |
-| ota2_cm_phase_margin | at least 45 deg | 71.2 to 73.7 deg | ota2 | schematic |
-| startup | at least 125 nA | 191.7 (ss) to 327.0 nA (ff) | startup | schematic |
+| conversion_tt | at most 2 LSB | 0.39 LSB (code 990, ideal 990.38) | conv | schematic, int1 core extracted |
+| conversion | at most 3 LSB | tt 0.39, ss 0.44 (907 against 906.56), ff 0.10 (1123 against 1122.90) | conv | schematic, int1 core extracted |
+| conversion_power | at most 20 uW | 12.47 uW at tt: analog 12.27, logic output cells 0.0017, logic by OpenSTA 0.190 (an estimate) | conv | schematic, int1 core extracted, OpenSTA |
+| powerdown_current | at most 100 nA | 5.07 nA at ff | pd | schematic, int1 core extracted |
+| wake | at most 100 us | tt 91.9, ss 92.0, ff 91.8 | wake | schematic (CI of e7a70b3) |
+| bias_trim | within 4% | worst 2.21% (ff, 1.98 V) | trim | schematic (CI of e7a70b3) |
+| bias_trim_mismatch | within 4% | worst 2.70% (ss, 1.98 V, sample 2) | trim | schematic (CI of e7a70b3) |
+| ota1_phase_margin | at least 55 deg | 74.5 (ff) to 77.1 deg (ss) in the macro's ota1 bench; 61.3 (ff) to 67.5 deg (ss) for ota1 alone into its load; open, because the macro's bench also holds undrawn blocks | ota1, ota1_load | int1 core extracted; ota1 alone extracted |
+| ota1_cm_phase_margin | at least 45 deg | 82.2 to 83.5 deg | ota1 | schematic, int1 core extracted |
+| ota2_phase_margin | at least 55 deg | 79.6 to 81.5 deg | ota2 | schematic |
+| ota2_cm_phase_margin | at least 45 deg | 71.3 to 73.5 deg | ota2 | schematic |
+| startup | at least 125 nA | 191.7 (ss) to 327.0 nA (ff) | startup | schematic (CI of e7a70b3) |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL and synthesised netlist in Icarus |
-| ota1_gain (project) | at least 75 dB | 84.9 to 85.6 dB | ota1 | schematic |
-| int1_chop_offset (project) | at most 1 LSB | 0.05 and 0.18 LSB (sample 2 gives ota1 6.45 mV of offset) | int1_chop | schematic |
-| control_order (project) | at least 20 ns | 62.3 (ff) to 137.2 ns (ss) | phase_gen | schematic |
-| conv_latch_changes (project) | 0 | 0 at every corner | conv | schematic |
-| wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic |
-| bus_decode (project) | at most 0.2 V | 3.7 to 10.3 mV | bus_decode | schematic |
-| summing_excursion (project) | at most 140 mV | tt 104.4, ff 96.0, **ss 145.4: not met** | conv | schematic |
+| ota1_gain (project) | at least 75 dB | 84.1 to 86.5 dB | ota1 | schematic, int1 core extracted |
+| int1_chop_offset (project) | at most 1 LSB | 0.21 and 0.29 LSB (samples give ota1 1.0 and 13.4 mV of offset), with ota1 and cmfb1 extracted | int1_chop | schematic, ota1 and cmfb1 extracted |
+| control_order (project) | at least 20 ns | 62.3 (ff) to 137.2 ns (ss) | phase_gen | schematic (CI of e7a70b3) |
+| conv_latch_changes (project) | 0 | 0 at every corner | conv | schematic, int1 core extracted |
+| wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic (CI of e7a70b3) |
+| summing_excursion (project) | at most 140 mV | tt 99.9, ss 111.9, ff 87.2 | conv | schematic, int1 core extracted |
+| bus_decode (project) | at most 0.2 V | 3.7 to 10.3 mV | bus_decode | schematic (CI of e7a70b3) |
+| trim_step (project) | at most 8% | 5.17% (ss) and 5.18% (ff), every code monotonic | trim | schematic |
+| bias_room (project) | at least 0 mV | 85 mV at ss, 0 C, 1.62 V | trim | schematic |
 | agreement, temperature_error, temperature_error_mismatch, logic_bench, flow rows | | not built yet | | |
+
+Each drawn cell is also signed off alone, extracted, by its own configuration:
+
+| Cell | Row | Result | Area |
+|---|---|---|---|
+| ota1 | ota1_phase_margin into its switched-capacitor load (ota1_load bench) | 61.3 to 67.5 deg | 919.5 um² |
+| cmfb1 | cmfb1_sense: cmc against vref plus the outputs' common mode less vcm, at most 20 mV | 6.8 to 12.8 mV | 705.7 um² |
+| cap_array1 | cap_array1_match: top-plate capacitance, one side against the other, at most 0.5% | 0% (tp and tn 1880.1 fF, sp and sn 730.9 fF at tt) | 11,252 um² |
+
+Each has zero DRC errors in the kit's KLayout deck and in Magic's full rules and
+an LVS match, as `signoff run` judges them, and cap_array1's configuration plants
+a layout fault (an integration unit marked as an input unit in the script's site
+map) that LVS catches.
+
+![ota1](doc/plots/ota1_layout.png)
+![cmfb1](doc/plots/cmfb1_layout.png)
+![cap_array1](doc/plots/cap_array1_layout.png)
+
+The pictures are drawn by `scripts/plot_layout.py` from the GDS that `make
+layout` writes.
 
 In each conversion x1 peaks at 0.41 V (tt and ss) and 0.38 V (ff), and the
 comparator's bs, the held decision and the latched controls change only in their
@@ -110,12 +134,31 @@ run on the circuit of commit 8f170ea gave:
 The target exits with signoff's status, which stays non-zero while the agreement
 row has no model to measure; `make conv` does the same.
 
+`make crossings`, outside CI, runs each block's shortest bench (startup, trim,
+phase_gen, bus_decode, pd, ota1, ota2) at ss at 70 C, at ff at 0 C and 1.62 V,
+and with passives against transistors (ss with resistors and capacitors low, ff
+with both high). Its run on the circuit of this commit met every row at every
+crossing, except bias_trim read at 70 C and 0 C (+10.9% and -9.5%), which is the
+master current's drift from its 35 C target and not the trim row, which holds
+at 35 C. The worst figures over the four crossings:
+
+| Row | Worst at a crossing |
+|---|---|
+| powerdown_current | 5.08 nA (ff, high resistors and capacitors) |
+| ota1_phase_margin, ota1_cm_phase_margin | 75.2 deg, 81.8 deg (ss, low resistors and capacitors) |
+| ota2_phase_margin, ota2_cm_phase_margin | 79.7 deg (ff, 0 C, 1.62 V), 71.6 deg (ss, 70 C) |
+| startup | 237.6 nA (ss, 70 C) |
+| control_order | 65.5 ns (ff, 0 C, 1.62 V) |
+| bus_decode | 10.6 mV (ff, high resistors and capacitors) |
+| trim_step, trim_monotonic | 5.21%, monotonic |
+| bias_room | 65.3 mV (ff, high resistors and capacitors) |
+
 The rows that are not met, and every part not built yet, are listed with their
 figures and reasons in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-You need the machine's design tools on PATH (ngspice, xschem, Yosys with
+You need the machine's design tools on PATH (ngspice, xschem, Magic, Yosys with
 read_slang, Verilator, Icarus Verilog, OpenSTA as `sta`) and the sky130A kit under
 `PDK_ROOT`, as on the project's CI machine. Two commands set everything up and run:
 
@@ -132,10 +175,12 @@ the schematic sensor at the typical corner.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the CI machine.
-`make test` ends with `signoff run signoff/padtempadc.toml`, whose last line is
-the verdict. Only SIGNOFF PASS is signed off. The runs of .ci/run on clean
-clones of commits 8f170ea and e7a70b3 ended in SIGNOFF OPEN: every failing item
-is on the pending list, `signoff/pending`, and the planted faults passed 3 of 3.
+`make test` ends with `signoff run` on each drawn cell's configuration
+(`signoff/ota1.toml`, `signoff/cmfb1.toml`, `signoff/cap_array1.toml`) and then
+on `signoff/padtempadc.toml`, whose last line is the verdict. Only SIGNOFF PASS is
+signed off. The runs of .ci/run on clean clones of commits 8f170ea and e7a70b3
+ended in SIGNOFF OPEN: every failing item is on the pending list,
+`signoff/pending`, and the planted faults passed 3 of 3.
 
 `signoff/padtempadc.toml` includes the specification's locked rows
 (`signoff/padtempadc.limits.toml`), lists the leaf cells and names the benches.
@@ -187,7 +232,8 @@ conversions alone would need about 100 minutes of wall time, and .ci/run about
 | `rtl/` | padtempadc_ctrl and its co-simulation top |
 | `benches/` | ngspice decks and the command benches that build decks |
 | `measure/` | measurement code that the benches call, with its tests in `tests/` |
-| `doc/` | blocks and ports, design review, design notes |
+| `layout/` | Magic scripts of the drawn cells, run by `make layout` |
+| `doc/` | blocks and ports, design review, design notes, plots |
 
 See `doc/blocks.rst` for ports and phases, `doc/design_review.rst` for the faults
 found in the plan and what covers each, and `doc/design_notes.rst` for the design
