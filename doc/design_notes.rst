@@ -93,8 +93,8 @@ Summing nodes that jumped at the start of phi2
   peaked at 104.4 mV at tt and 96.0 mV at ff, but at 145.4 mV at ss, in cycles
   with bs = 1, over the limit. With ota1, cmfb1 and cap_array1 extracted and
   the iota2 cascode removed (R6), the conv bench gives 99.9 mV at tt,
-  111.9 mV at ss and 87.2 mV at ff (signoff sim at each corner), so the row is
-  met. The extracted array puts about 140 fF more on each input group's top
+  111.9 mV at ss and 87.2 mV at ff (signoff sim at each corner, and the same in
+  the CI run of commit de22735), so the row is met. The extracted array puts about 140 fF more on each input group's top
   node than its 13 units (1880 fF against 1742 fF), which takes up part of the
   step before ota1 answers; the runs did not separate that from the other
   changes.
@@ -120,8 +120,9 @@ Conversion slower than its CPU budget
   maximum steps changed the iterations by under 1%. Device bypass cuts the
   load time by about a quarter at the same bits. A conversion still takes
   35 to 51 minutes of one core (conv bench cpu_minutes at the three corners,
-  in signoff sim runs and in the CI runs of commits 8f170ea and e7a70b3), over
-  the 20-minute aim of DR8; it stays on the pending list.
+  in signoff sim runs and in the CI runs of commits 8f170ea and e7a70b3), and
+  44.5 to 46.9 minutes with int1's drawn cells extracted (CI run of commit
+  de22735), over the 20-minute aim of DR8; it stays on the pending list.
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs
@@ -141,7 +142,7 @@ Crossings of the ranges
   phase_gen, bus_decode, pd, ota1, ota2) at ss at 70 C, at ff at 0 C and
   1.62 V, and with the passives against the transistors (ss with resistors
   and capacitors low, ff with both high), outside CI. In its run on the
-  circuit committed with the drawn cells, every row is met at every crossing
+  circuit of commit de22735, every row is met at every crossing
   except bias_trim at the two temperature crossings, where the bench reads
   the master current at 70 C and 0 C against its 35 C target (+10.9% and
   -9.5%). That is the current's drift over temperature, which the row does

@@ -35,11 +35,11 @@ pin powers the macro down. The first integrator is chopped around ota1.
 The first integrator's core is drawn: ota1, cmfb1 and cap_array1 are Magic
 layouts, and every bench that holds them simulates their extraction
 (capacitance only). The other blocks are simulated from their xschem schematics
-with the kit's models, junction areas and the estimated wire loads of `spice/`.
-The conversion, OTA and power-down figures below come from `signoff sim` runs of
-the circuit of this commit at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and
-ff (1.98 V, 70 C); the bias, wake, phase and chopper figures from the run of
-.ci/run on a clean clone of commit e7a70b3, before the cells were drawn.
+with the kit's models, junction areas and the estimated wire loads of `spice/`,
+so signoff reports each row as met on the schematic. Unless a row says
+otherwise, the figures are from the run of .ci/run on a clean clone of commit
+de22735, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
+"int1 core extracted" marks the rows whose bench holds the three drawn cells.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
@@ -47,25 +47,30 @@ ff (1.98 V, 70 C); the bias, wake, phase and chopper figures from the run of
 | conversion | at most 3 LSB | tt 0.39, ss 0.44 (907 against 906.56), ff 0.10 (1123 against 1122.90) | conv | schematic, int1 core extracted |
 | conversion_power | at most 20 uW | 12.47 uW at tt: analog 12.27, logic output cells 0.0017, logic by OpenSTA 0.190 (an estimate) | conv | schematic, int1 core extracted, OpenSTA |
 | powerdown_current | at most 100 nA | 5.07 nA at ff | pd | schematic, int1 core extracted |
-| wake | at most 100 us | tt 91.9, ss 92.0, ff 91.8 | wake | schematic (CI of e7a70b3) |
-| bias_trim | within 4% | worst 2.21% (ff, 1.98 V) | trim | schematic (CI of e7a70b3) |
-| bias_trim_mismatch | within 4% | worst 2.70% (ss, 1.98 V, sample 2) | trim | schematic (CI of e7a70b3) |
-| ota1_phase_margin | at least 55 deg | 74.5 (ff) to 77.1 deg (ss) in the macro's ota1 bench; 61.3 (ff) to 67.5 deg (ss) for ota1 alone into its load; open, because the macro's bench also holds undrawn blocks | ota1, ota1_load | int1 core extracted; ota1 alone extracted |
+| wake | at most 100 us | 91.8 (ff) to 92.0 us (ss) | wake | schematic, int1 core extracted |
+| bias_trim | within 4% | worst 2.21% (ff, 1.98 V) | trim | schematic |
+| bias_trim_mismatch | within 4% | worst 3.27% (ss, 1.62 V, sample 2) | trim | schematic |
+| ota1_phase_margin | at least 55 deg | 74.5 (ff) to 77.1 deg (ss); the row asks for extraction, and the bench's bias, sensor, sw_int1 and int2_sc are not drawn yet | ota1 | schematic, int1 core extracted |
 | ota1_cm_phase_margin | at least 45 deg | 82.2 to 83.5 deg | ota1 | schematic, int1 core extracted |
 | ota2_phase_margin | at least 55 deg | 79.6 to 81.5 deg | ota2 | schematic |
 | ota2_cm_phase_margin | at least 45 deg | 71.3 to 73.5 deg | ota2 | schematic |
-| startup | at least 125 nA | 191.7 (ss) to 327.0 nA (ff) | startup | schematic (CI of e7a70b3) |
+| startup | at least 125 nA | 191.7 (ss) to 327.0 nA (ff) | startup | schematic |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL and synthesised netlist in Icarus |
 | ota1_gain (project) | at least 75 dB | 84.1 to 86.5 dB | ota1 | schematic, int1 core extracted |
-| int1_chop_offset (project) | at most 1 LSB | 0.21 and 0.29 LSB (samples give ota1 1.0 and 13.4 mV of offset), with ota1 and cmfb1 extracted | int1_chop | schematic, ota1 and cmfb1 extracted |
-| control_order (project) | at least 20 ns | 62.3 (ff) to 137.2 ns (ss) | phase_gen | schematic (CI of e7a70b3) |
+| int1_chop_offset (project) | at most 1 LSB | 0.17 and 0.27 LSB for two mismatch samples | int1_chop | schematic, int1 core extracted |
+| control_order (project) | at least 20 ns | 63.8 (ff) to 137.2 ns (ss) | phase_gen | schematic, int1 core extracted |
 | conv_latch_changes (project) | 0 | 0 at every corner | conv | schematic, int1 core extracted |
-| wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic (CI of e7a70b3) |
+| wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic, int1 core extracted |
 | summing_excursion (project) | at most 140 mV | tt 99.9, ss 111.9, ff 87.2 | conv | schematic, int1 core extracted |
-| bus_decode (project) | at most 0.2 V | 3.7 to 10.3 mV | bus_decode | schematic (CI of e7a70b3) |
-| trim_step (project) | at most 8% | 5.17% (ss) and 5.18% (ff), every code monotonic | trim | schematic |
-| bias_room (project) | at least 0 mV | 85 mV at ss, 0 C, 1.62 V | trim | schematic |
+| bus_decode (project) | at most 0.2 V | 3.7 to 10.3 mV | bus_decode | schematic |
+| trim_step (project) | at most 8% | 5.17% (ss) to 5.18% (ff) | trim | schematic |
+| trim_monotonic (project) | 1 | 1 at every corner | trim | schematic |
+| bias_room (project) | at least 0 mV | 65 (ff) to 90.1 mV | trim | schematic |
 | agreement, temperature_error, temperature_error_mismatch, logic_bench, flow rows | | not built yet | | |
+
+The trim bench also prints the temperature coefficient of res_xhigh_po as
+ngspice simulates it (-0.4 ppm/K) beside the kit's (about -2,480 ppm/K at tt);
+the design notes say what the difference does to the master current in silicon.
 
 Each drawn cell is also signed off alone, extracted, by its own configuration:
 
@@ -137,7 +142,7 @@ row has no model to measure; `make conv` does the same.
 `make crossings`, outside CI, runs each block's shortest bench (startup, trim,
 phase_gen, bus_decode, pd, ota1, ota2) at ss at 70 C, at ff at 0 C and 1.62 V,
 and with passives against transistors (ss with resistors and capacitors low, ff
-with both high). Its run on the circuit of this commit met every row at every
+with both high). Its run on the circuit of commit de22735 met every row at every
 crossing, except bias_trim read at 70 C and 0 C (+10.9% and -9.5%), which is the
 master current's drift from its 35 C target and not the trim row, which holds
 at 35 C. The worst figures over the four crossings:
@@ -178,9 +183,13 @@ The project needs `signoff`, the sign-off command installed on the CI machine.
 `make test` ends with `signoff run` on each drawn cell's configuration
 (`signoff/ota1.toml`, `signoff/cmfb1.toml`, `signoff/cap_array1.toml`) and then
 on `signoff/padtempadc.toml`, whose last line is the verdict. Only SIGNOFF PASS is
-signed off. The runs of .ci/run on clean clones of commits 8f170ea and e7a70b3
-ended in SIGNOFF OPEN: every failing item is on the pending list,
-`signoff/pending`, and the planted faults passed 3 of 3.
+signed off. In the run of .ci/run on a clean clone of commit de22735 the three
+cells' configurations ended in SIGNOFF PASS, with cap_array1's planted layout
+fault caught, and padtempadc's failed only on the items of the pending list,
+`signoff/pending`, and on a pending row that the run showed to be met (ota1's
+phase margin, whose bench holds undrawn blocks and is judged on them as
+schematic); that row is gone from the list. Its three planted faults passed
+3 of 3.
 
 `signoff/padtempadc.toml` includes the specification's locked rows
 (`signoff/padtempadc.limits.toml`), lists the leaf cells and names the benches.
@@ -198,30 +207,28 @@ that chose these settings.
 
 ## CPU time
 
-From the run of .ci/run on a clean clone of commit e7a70b3 on an 8-core machine,
+From the run of .ci/run on a clean clone of commit de22735 on an 8-core machine,
 with nothing else running. The conv figure is the bench's own cpu_minutes; the
 others are the span of each run's files, one ngspice thread a run.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| conv | 3 corners | 47.8 (tt), 50.2 (ff), 50.8 (ss) min of CPU |
-| wake | 3 corners, two releases each | 4.7 to 5.1 min |
-| pd | ff | 3.5 min |
-| phase_gen | 3 corners | 1.5 to 1.6 min |
-| int1_chop | 2 mismatch samples at tt | 2.4 and 2.3 min |
-| bus_decode | 3 corners | 0.5 to 0.6 min |
-| trim | 3 corners x 3 supplies, nominal and 8 samples (81 runs) | under 0.1 min |
-| ota1, ota2, startup | 3 corners each | under 0.1 min |
-| logic | once | under 0.1 min |
-| faults | 3 planted faults | 2.5 min in all |
+| conv | 3 corners | 46.9 (tt), 45.8 (ss), 44.5 (ff) min of CPU |
+| wake | 3 corners, two releases each | 5.8 to 6.6 min |
+| pd | ff | 4.0 min |
+| int1_chop | 2 mismatch samples at tt | 4.1 and 4.2 min |
+| phase_gen | 3 corners | 1.6 to 1.8 min |
+| bus_decode | 3 corners | 0.6 min |
+| ota1, ota2 | 3 corners each | 0.1 to 0.3 min |
+| trim, startup, logic | 81, 3 and 1 runs | under 0.1 min each |
+| faults | 3 planted faults | 4.0 min in all |
+| ota1, cmfb1, cap_array1 | each cell's own sign-off, with DRC, LVS and extraction | under 1 min each |
 
-The whole of .ci/run took 54.7 minutes of wall time, over the 45-minute aim; the
-three conversions set that time. The same conversions took 41.8 to 44.0 minutes
-of CPU in the run of commit 8f170ea, so the machine's speed moves these figures
-by about a sixth. A conversion takes about 42 to 51 minutes of one core against
-an aim of 20 (conv_cpu_time on the pending list). On a 2-core machine the three
-conversions alone would need about 100 minutes of wall time, and .ci/run about
-100 to 120 minutes, at or near the 120-minute limit of CI.
+The whole of .ci/run took 53.1 minutes of wall time, over the 45-minute aim; the
+three conversions set that time. A conversion takes 44 to 47 minutes of one core
+against an aim of 20 (conv_cpu_time on the pending list). On a 2-core machine
+two conversions would run together and the third after them, about 90 minutes,
+and .ci/run would take about 100 to 110 minutes, near the 120-minute limit of CI.
 
 ## Layout of the project
 
