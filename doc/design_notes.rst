@@ -121,8 +121,9 @@ Conversion slower than its CPU budget
   load time by about a quarter at the same bits. A conversion still takes
   35 to 51 minutes of one core (conv bench cpu_minutes at the three corners,
   in signoff sim runs and in the CI runs of commits 8f170ea and e7a70b3), and
-  44.5 to 46.9 minutes with int1's drawn cells extracted (CI run of commit
-  de22735), over the 20-minute aim of DR8; it stays on the pending list.
+  35.3 to 46.9 minutes with int1's drawn cells extracted (CI runs of commits
+  de22735 and 7073ce2, the same circuit), over the 20-minute aim of DR8; it
+  stays on the pending list.
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs

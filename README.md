@@ -225,7 +225,10 @@ others are the span of each run's files, one ngspice thread a run.
 | ota1, cmfb1, cap_array1 | each cell's own sign-off, with DRC, LVS and extraction | under 1 min each |
 
 The whole of .ci/run took 53.1 minutes of wall time, over the 45-minute aim; the
-three conversions set that time. A conversion takes 44 to 47 minutes of one core
+three conversions set that time. A second run on a clean clone of commit
+7073ce2, the same circuit with the README and pending list brought up to date,
+took 43.7 minutes, with conversions of 35.3 (ff) to 37.9 (ss) minutes of CPU,
+so the machine's speed moves these figures by about a fifth. A conversion takes 35 to 47 minutes of one core
 against an aim of 20 (conv_cpu_time on the pending list). On a 2-core machine
 two conversions would run together and the third after them, about 90 minutes,
 and .ci/run would take about 100 to 110 minutes, near the 120-minute limit of CI.
