@@ -238,7 +238,7 @@ and .ci/run would take about 100 to 110 minutes, near the 120-minute limit of CI
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic, with the reason for each size beside the device |
-| `spice/` | int1, int2, modulator and padtempadc_analog, each with its wire loads in a file of its own; the logic's co-simulation wrapper |
+| `spice/` | int1, int2, modulator and padtempadc_analog, each with its wire loads in a file of its own; the logic's co-simulation wrapper; the probe runs that the OTA loop benches share |
 | `rtl/` | padtempadc_ctrl and its co-simulation top |
 | `benches/` | ngspice decks and the command benches that build decks |
 | `measure/` | measurement code that the benches call, with its tests in `tests/` |
