@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import macro_deck  # noqa: E402
+import model_blocks  # noqa: E402
+import model_run  # noqa: E402
 from measure import conversion, logic_power, trim  # noqa: E402
 
 RELEASE = 40e-6
@@ -89,6 +91,19 @@ def main():
     ideal_dc = conversion.ideal_code(point["ve1"], point["ve2"])
     progress(f"sensor: ve1 {point['ve1']:.5f} V, ve2 {point['ve2']:.5f} V, unloaded ideal code {ideal_dc:.2f}")
 
+    # The model at this corner, from its own block runs. The resistor keeps the coefficient that the
+    # simulator gives it, so that the model and the transistors see the same bias.
+    progress("block runs for the model's parameters")
+    folder = workdir / "model"
+    folder.mkdir(exist_ok=True)
+    params, info = model_blocks.measure(header, netlist, folder, vdd, temp)
+    if info["trim_code"] != code:
+        raise conversion.MeasurementError(f"the model's block runs chose trim code {info['trim_code']}, the bench {code}")
+    params["res_tc1"], params["res_tc2"] = info["res_tc_sim"]
+    model_blocks.write(folder / "model.params", params)
+    [model_point] = model_run.convert(folder, folder / "model.params", [(temp, vdd)], code)
+    progress(f"model: code {model_point['code']}, 2048 mu {2048 * model_point['mu']:.2f}")
+
     # Whole macro from a pd release through the first conversion
     progress(f"simulating {STOP * 1e3:.2f} ms of the whole macro")
     macro_deck.simulate(header, netlist, workdir, code, RELEASE, STOP, SAVES, LETS, "conversion")
@@ -106,6 +121,9 @@ def main():
     print(f"code_ideal_unloaded = {ideal_dc:.3f}")
     print(f"sensor_loading_lsb = {ideal_dc - ideal:.3f}")
     print(f"code_error_lsb = {abs(figures['code'] - ideal):.3f}")
+    print(f"model_code = {model_point['code']}")
+    print(f"model_code_ideal = {2048 * model_point['mu']:.3f}")
+    print(f"model_error_lsb = {abs(figures['code'] - model_point['code'])}")
     print(f"x1_peak_v = {figures['x1_peak']:.4f}")
     print(f"summing_excursion_mv = {figures['excursion'] * 1e3:.2f}")
     print(f"summing_differential_mv = {figures['differential'] * 1e3:.2f}")

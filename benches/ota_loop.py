@@ -18,16 +18,12 @@ NETS = {
 }
 
 
-def main(arguments):
-    if len(arguments) < 2:
-        raise SystemExit("usage: python3 benches/ota_loop.py DECK CONFIGURATION [CONFIGURATION ...]")
-    deck, configurations = Path(arguments[0]), arguments[1:]
+def run_loop(deck, header, netlist, workdir, vdd, temp):
+    """Bias the deck's OTA from the trimmed reference and run its probe runs in workdir; the trim code."""
+    deck, workdir = Path(deck), Path(workdir)
     block = deck.stem
     if block not in NETS:
-        raise SystemExit(f"ota_loop: no bias nets for {deck}")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        raise ValueError(f"no bias nets for {deck}")
 
     # Trim the reference and take its bias at this corner
     print(f"{block}: trimming the reference at 1.8 V and 35 C", file=sys.stderr, flush=True)
@@ -41,6 +37,19 @@ def main(arguments):
     run = workdir / f"{block}_loop.sp"
     run.write_text("\n".join([title, f".include {header}", f".include {netlist}", "", *cards, *body]))
     trim.read_values(trim.run_ngspice(run, workdir), [])
+    return code
+
+
+def main(arguments):
+    if len(arguments) < 2:
+        raise SystemExit("usage: python3 benches/ota_loop.py DECK CONFIGURATION [CONFIGURATION ...]")
+    deck, configurations = Path(arguments[0]), arguments[1:]
+    if deck.stem not in NETS:
+        raise SystemExit(f"ota_loop: no bias nets for {deck}")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    code = run_loop(deck, header, netlist, workdir, vdd, temp)
 
     # Margins from the probe runs
     print(f"trim_code = {code}")

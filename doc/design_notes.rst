@@ -365,6 +365,83 @@ Phase margin read a whole turn off
   loop with a whole turn above unity gain, in both directions, and a loop that
   lags past 180 degrees.
 
+Model
+-----
+
+Sheet resistance that ngspice would not override
+  Cause: the kit defines sw_sky130_fd_pr__res_xhigh_po_rs with a GAUSS term
+  outside the braces, and ngspice then ignores both alterparam and a later
+  .param for it, so the first run of the resistor sensitivity showed no change
+  in the resistor body. Dropping the GAUSS term made the parameter writable but
+  shifted every mismatch draw, so the sweep of a mismatch sample no longer
+  matched its own trim search (248.3 against 250.7 nA at the same code). Fix:
+  benches/model_blocks.py copies the kit's resistor parameter file into the run
+  folder with a scale parameter written into that one line and the GAUSS term
+  kept, and checks that the printed body value moves by exactly the scale
+  (277405.4 to 280179.4 ohm at tt, master current 249.02 to 246.48 nA, so the
+  current goes as R to the power -1.03).
+
+Emitter-base fit that left 50 uV in the difference
+  Cause: VEB = n VT ln(IE/IS(T)) + re IE cannot follow the kit's pnp_05v5,
+  whose emitter current also carries a non-ideal base current and high
+  injection that change with current and temperature. The least-squares fit
+  over 0 to 70 C and 1.62 to 1.98 V left 53 uV in VE2 - VE1 at tt (schematic),
+  with a negative re of -451 ohm, which is about 0.4 LSB. Fix: the series term
+  scales as (T/T35)^2 (parameter pnp_re_exponent), which leaves 2.6 uV in
+  VE2 - VE1 at tt, with re of 101 to 118 ohm at the three corners (model bench,
+  signoff sim at each corner). Mismatch samples fit re from -168 to 390 ohm,
+  because n and re then trade against each other; VEB stays within the sweep's
+  fit, but those values are not extrapolated beyond 0 to 70 C.
+
+A fault that the one-point trim absorbs
+  The first planted fault tried for the model was the IE2 mirror one unit short
+  (a drain label typed ie_2, so IE2/IE1 is 7). It moves the code at 35 C by
+  31 codes (983 against 1014 at tt, model bench), but a ΔVEB gain error ε
+  moves μ by μ(1-μ)ε, which changes by under 1.5% over 0 to 70 C, so the
+  trim removes it and temperature_error read 0.44 C at tt and 0.51 C at ss,
+  as without the fault. Moving the IE1 cascode's gate onto gate_p left
+  0.46 to 0.56 C. The planted fault is therefore an IE2 unit drawn with
+  L = 2 in place of L = 20, which gives IE2/IE1 of about 18 and 2.39 to
+  2.73 C after trim at the three corners.
+
+Noise
+-----
+
+.noise gave no output
+  Cause: a noise run whose input source has no AC value ends without a plot or
+  an error message. Fix: every input source of the noise bench has ac 1, and
+  the bench fails when a value is missing.
+
+False operating point in the noise runs
+  Cause: with 1 Tohm DC paths across Cint and into cmc, the off lvt switches'
+  leakage set the floating nodes; both ota1 outputs went to 1.8 V, and the off
+  PMOS switches showed large false noise. Fix: the paths are 1 Gohm, as in the
+  ota1 bench, each with a 1e15 H series inductor so that they are open across
+  the whole sweep, and the bench fails when x1 or its common mode is more than
+  0.2 V from normal.
+
+Noise above the sweep at ff
+  Cause: at ff the top-plate switch noise still held about 11% of its power
+  between 1 and 10 GHz. Fix: the bench adds the part above the sweep along the
+  last segment's power law, and fails if that part exceeds 5% of the spectrum.
+
+res_xhigh_po makes no thermal noise
+  The resistor's body is a behavioural resistor in ngspice: one of 0.69/88
+  (277.6 kohm) gives 1.75 nV/sqrt(Hz) against 67.8 nV/sqrt(Hz) for a plain
+  resistor of the same value, so only its heads make noise. The noise bench
+  puts a plain resistor of the measured value across each of bias_core's
+  resistors in a copy of the netlist, with a noiseless source cancelling its
+  conductance, so the operating point is unchanged.
+
+ota1's flicker noise is hardly chopped
+  ota1's flicker noise crosses its thermal noise near 40 kHz in the
+  integration-phase network, above the chop rate of fclk/4, so the + - - +
+  chopper removes only about 8% of it. With ota1's thermal noise this puts the
+  estimate at 0.050 C at tt and 0.057 C at ff (noise bench, schematic with the
+  int1 core extracted), against the specification's 0.05 C stretch limit. A
+  larger input pair is the likely fix; it is not made, because the row is a
+  stretch row and a larger pair loads the summing node.
+
 Logic
 -----
 
@@ -373,8 +450,34 @@ Logic leakage above the review's estimate
   4.72 uW at ff_100C_1v95 by OpenSTA (the tt conversion's activity on that
   corner's Liberty), about 2.4 uA, against the review's 0.1 to
   0.4 uA at 70 C. xor3 and xnor3 cells, which leak about six times an xnor2, are
-  kept out of synthesis. The figure is reported beside the analog power-down row
-  (DR5); a gated logic supply is a later mode.
+  kept out of synthesis. The hardened block (688 cells after the flow's own
+  synthesis, port buffers and clock tree) leaks 7.23 uW with pd high, 3.71 uA
+  at 1.95 V (flow bench, OpenSTA on the routed netlist with its extracted
+  parasitics, ff_100C_1v95 Liberty, an upper bound at 100 C). Most of it,
+  5.26 uW, is combinational. The figure is reported beside the analog
+  power-down row (DR5); a gated logic supply is a later mode.
+
+Removal of pd missed once the clock tree was built
+  Cause: pd reaches the registers' reset pins with no delay of its own, while
+  the built tree delays the clock by about 0.9 ns, so the removal check missed
+  at every register before repair (-1.167 ns at ss_n40C_1v60, 57 endpoints;
+  -0.686 ns with the first corners, ss_100C_1v60 and ff_n40C_1v95). Fix: the
+  flow repairs hold after the tree (flow/post_cts.tcl), which puts two
+  dlygate4sd3_1 on pd. Removal then keeps at least 0.43 ns at all four corners
+  (flow bench, extracted layout of the hardened logic).
+
+Hold repaired at corners that did not bind
+  Cause: the first run repaired at ss_100C_1v60 and ff_n40C_1v95. Timed at the
+  other two Liberty corners, the same layout kept only 0.028 ns of removal
+  slack at ss_n40C_1v60 and 0.102 ns of hold at ff_100C_1v95. Fix: the flow
+  repairs at ss_n40C_1v60 and ff_100C_1v95, and the bench times all four
+  corners. The least hold slack is now 0.124 ns.
+
+Clock tree leakage
+  Cause: the tree builder's default buffers (nine clkbuf_16 and two bufinv_16
+  for 64 sinks) leaked 0.47 uW at ff_100C_1v95 with pd high. Fix: CTS_BUF_LIST
+  holds clkbuf_2 and clkbuf_4, which the 32.768 kHz clock allows. The tree
+  leaks 0.21 uW.
 
 Co-simulation library that fails to load
   Cause: when ngspice cannot open the d_cosim library it prints an error and the

@@ -3,8 +3,10 @@ Design review
 
 The faults found in the plan, by the names of the design review of the plan, with
 the fix that the design carries and the test or run that covers each. "Schematic"
-means a transistor run of the xschem schematics; no block is drawn yet, so no row
-has been run on an extracted layout. Where a test comes later it says so.
+means a transistor run of the xschem schematics. ota1, cmfb1 and cap_array1 are
+drawn, and every bench that holds them simulates their extraction (capacitance
+only); "model" means the real-number model with its parameters from block runs
+at the same corner.
 
 First review (DR1 to DR14)
 --------------------------
@@ -27,9 +29,11 @@ First review (DR1 to DR14)
        the bus switches through gates in phase_gen (sw_int1, phase_gen).
      - Schematic: the int1_chop bench (row int1_chop_offset) runs int1 with a
        mismatch sample that gives ota1 about 6.5 mV of offset against the matched
-       run. The model bench (temperature_error_mismatch) and the model test that
-       sweeps μ from 0.48 to 0.51 come with the model, which is not built yet
-       (pending).
+       run. Model: the model bench takes ota1's offset of each mismatch sample
+       (up to 13.4 mV in the eight samples, row temperature_error_mismatch), and
+       the model test ``tests/test_model.py`` sweeps μ from 0.48 to 0.51 with
+       5 mV of offset (largest code error 0.20 LSB) and shows that the same
+       offset with the chopper held still moves the code by 49 LSB.
    * - DR2
      - The stale reset-cycle bit is summed into D, about 15 LSB at μ = 0.5.
      - serious
@@ -61,13 +65,15 @@ First review (DR1 to DR14)
    * - DR5
      - The logic's leakage lies outside the analog power-down row.
      - serious
-     - The logic is kept small (57 flip-flops, 548 cells); xor3 and xnor3 cells
+     - The logic is kept small (57 flip-flops, 548 cells synthesised, 688
+       hardened); xor3 and xnor3 cells
        are kept out of synthesis for their leakage. Its leakage is reported
        beside the analog row; gating the logic's supply is a later mode.
-     - The synthesised netlist's leakage from OpenSTA is 4.72 uW at
-       ff_100C_1v95 (about 2.4 uA, above the review's estimate); the flow
-       bench that reports the hardened logic's leakage is not built yet
-       (pending, the flow).
+     - The flow bench prints the hardened logic's leakage with pd high:
+       7.23 uW at ff_100C_1v95, 3.71 uA at 1.95 V (OpenSTA on the routed
+       netlist with its extracted parasitics, an upper bound at 100 C), about
+       ten times the review's estimate. The datasheet and README quote it
+       beside powerdown_current.
    * - DR6
      - A trim search at each point's own supply picks a code that no part has.
      - serious
@@ -87,12 +93,12 @@ First review (DR1 to DR14)
    * - DR8
      - Faults that rerun the conversion would blow CI's time.
      - serious
-     - Planted circuit faults aim at block rows (startup, int1_chop_offset),
-       never at conv; the conv bench sets its minutes (75).
+     - Planted circuit faults aim at block rows (startup, int1_chop_offset,
+       temperature_error on the model bench), never at conv; the conv bench
+       sets its minutes (100).
      - The README records each bench's CPU time from the CI run. A
-       conversion takes 56 to 65 minutes of one core in the CI run, over the
-       20-minute aim;
-       this is open on the pending list.
+       conversion takes 35 to 50 minutes of one core in the CI runs, over the
+       20-minute aim; this is open on the pending list (conv_cpu_time).
    * - DR9
      - PMOS thresholds leave no room for ordinary cascodes at the slow corner.
      - serious
@@ -123,8 +129,10 @@ First review (DR1 to DR14)
      - minor
      - Cu of 8 x 8 um (about 128 fF) and Cint of 5 units, from a behavioural
        run of the loop.
-     - Schematic: the conv bench prints x1's peak. The noise bench (stretch) is
-       not built yet (pending).
+     - Schematic: the conv bench prints x1's peak. The noise bench (stretch row
+       noise) estimates a conversion's noise from .noise, with res_xhigh_po's
+       missing thermal noise added; the model bench prints μ and the codes from
+       the kit's pnp_05v5 at each corner.
    * - DR14
      - The conversion power could not include the logic.
      - minor
@@ -215,7 +223,10 @@ Review of the macro converting at typical
        counted phi1; the unloaded figure is printed beside it as the sensor's
        loading error.
      - Schematic: conv prints code_ideal, code_ideal_unloaded and
-       sensor_loading_lsb.
+       sensor_loading_lsb. The model carries the load as the charge that each
+       move puts on an emitter line, decaying through the emitter's nVT/IE
+       and the line's measured capacitance (about 4.2 pF) before the next
+       sampling instant.
    * - R5
      - The ota1, ota2 and int1_chop benches take ideal bias currents.
      - minor
@@ -245,6 +256,10 @@ Review of the macro converting at typical
        prints them beside the simulated coefficient. The design notes say what
        the master current does in silicon.
      - Schematic: the trim bench prints res_tc_sim_ppm and res_tc_kit_ppm.
+       Model: the model bench takes the kit's coefficient and the master
+       current's measured power of R (1.03 at tt), so temperature_error holds
+       the resistor's drift; the conv bench's model keeps the simulated
+       coefficient, to compare like with like (row agreement).
    * - R8
      - The trim step limit of the specification has no figure.
      - minor

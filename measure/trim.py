@@ -273,11 +273,17 @@ def resistor_tc_deck(header, workdir):
     return _write(workdir, "resistor_tc", lines)
 
 
-def resistor_tc(header, workdir):
-    """(simulated, kit) mean temperature coefficient of res_xhigh_po from 0 to 70 C, in ppm/K."""
+def resistor_tc_values(header, workdir):
+    """Resistance of res_xhigh_po as simulated (sim_0 to sim_2) and with the kit's body coefficients
+    (kit_0 to kit_2) at the temperatures of TC_TEMPS, in ohms."""
     log = run_ngspice(resistor_tc_deck(header, workdir), workdir)
     names = [f"{kind}_{index}" for kind in ("sim", "kit") for index in range(len(TC_TEMPS))]
-    values = read_values(log, names)
+    return read_values(log, names)
+
+
+def resistor_tc(header, workdir):
+    """(simulated, kit) mean temperature coefficient of res_xhigh_po from 0 to 70 C, in ppm/K."""
+    values = resistor_tc_values(header, workdir)
     span = TC_TEMPS[-1] - TC_TEMPS[0]
     return tuple((values[f"{kind}_2"] - values[f"{kind}_0"]) / (span * values[f"{kind}_1"]) * 1e6
                  for kind in ("sim", "kit"))

@@ -16,8 +16,8 @@ class Temperature(unittest.TestCase):
             self.assertAlmostEqual(temperature.temperature_c(round(code)), temp, delta=0.25)
 
     def test_rises_with_the_code(self):
-        self.assertLess(temperature.temperature_c(909), temperature.temperature_c(1119))
-        self.assertAlmostEqual(temperature.temperature_c(1119) - temperature.temperature_c(909), 70, delta=0.5)
+        self.assertLess(temperature.temperature_c(910), temperature.temperature_c(1117))
+        self.assertAlmostEqual(temperature.temperature_c(1117) - temperature.temperature_c(910), 70, delta=0.5)
 
     def test_out_of_range_or_not_a_code_fails(self):
         for code in (-1, 2048, 990.4, "990", None, True):

@@ -7,10 +7,12 @@ cd "$(dirname "$0")/../.."
 # bench reads the count, and a test that prints no count still fails.
 figures_only=0
 reset_only=0
+model=0
 for option in "$@"; do
   case $option in
     --figures) figures_only=1 ;;
     --reset) reset_only=1 ;;
+    --model) model=1 ;;
     *) echo "logic test: unknown option $option"; exit 2 ;;
   esac
 done
@@ -50,6 +52,12 @@ GATES=(-DFUNCTIONAL -DUNIT_DELAY=#1 "$CELLS/primitives.v" "$CELLS/sky130_fd_sc_h
 iverilog -g2012 -DNETLIST -o "$OUT/netlist_bench.vvp" tests/logic/tb_padtempadc_ctrl.sv "${GATES[@]}"
 iverilog -g2012 -o "$OUT/netlist_reset.vvp" tests/logic/tb_reset.sv "${GATES[@]}"
 
+# Compile the model's bench around the RTL and around the netlist, which takes the place of the
+# model's padtempadc_ctrl
+MODEL_PARAMS=+model_params=tests/cases/model_nominal.params
+iverilog -g2012 -o "$OUT/model_bench.vvp" tests/logic/tb_model.sv rtl/padtempadc_model.sv rtl/padtempadc_ctrl.sv
+iverilog -g2012 -o "$OUT/netlist_model_bench.vvp" tests/logic/tb_model.sv rtl/padtempadc_model.sv "${GATES[@]}"
+
 # With --reset only the reset tests run, as the signoff bench of the reset row
 if (( !reset_only )); then
   run rtl_bench failures
@@ -59,6 +67,12 @@ if (( !reset_only )); then
   run netlist_bench failures +quick +settle=50
 fi
 run netlist_reset unknown_outputs
+
+# The model's bench runs by default, or with --reset when --model asks for it
+if (( !reset_only || model )); then
+  run model_bench failures "$MODEL_PARAMS"
+  run netlist_model_bench failures "$MODEL_PARAMS" +settle=50
+fi
 
 if (( broken )); then
   exit 2

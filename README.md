@@ -40,6 +40,9 @@ so signoff reports each row as met on the schematic. Unless a row says
 otherwise, the figures are from the run of .ci/run on a clean clone of commit
 de22735, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
 "int1 core extracted" marks the rows whose bench holds the three drawn cells.
+The rows of the model, the logic bench, the noise estimate and the flow come from
+`signoff sim` runs of each of their benches at each corner on the working tree
+of the change that added them, until a CI run records them.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
@@ -66,7 +69,15 @@ de22735, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C)
 | trim_step (project) | at most 8% | 5.17% (ss) to 5.18% (ff) | trim | schematic |
 | trim_monotonic (project) | 1 | 1 at every corner | trim | schematic |
 | bias_room (project) | at least 0 mV | 65 (ff) to 90.1 mV | trim | schematic |
-| agreement, temperature_error, temperature_error_mismatch, logic_bench, flow rows | | not built yet | | |
+| agreement | at most 3 LSB | not yet run in CI; at tt the model gives code 990 (2048·μ = 990.38), where the last CI run's transistor conversion gave 990 | conv | schematic, int1 core extracted, against the model |
+| temperature_error | within 2.0 C | tt 0.44, ss 0.54, ff 0.50 C | model | model |
+| temperature_error_mismatch | within 2.0 C | 0.33 to 0.67 C over 8 samples at tt | model | model |
+| logic_bench | 0 failures | 0, around the RTL and around the synthesised netlist | logic | model with RTL and netlist in Icarus |
+| flow_violations | 0 | 0 (routing 0, antenna 0) | flow | extracted layout of the hardened logic |
+| flow_setup_slack | at least 0 ns | 95.79 ns (ss_n40C_1v60; 98.55 to 98.63 at ff) | flow | extracted layout of the hardened logic |
+| flow_hold_slack | at least 0 ns | 0.124 ns (ff_n40C_1v95; 0.137 at ff_100C_1v95) | flow | extracted layout of the hardened logic |
+| temperature_error_1c (stretch) | within 1.0 C | met, as temperature_error | model | model |
+| noise (stretch) | at most 0.05 C | tt 0.050, ss 0.044, ff 0.057 C (missed at ff) | noise | estimate from .noise, schematic, int1 core extracted |
 
 The trim bench also prints the temperature coefficient of res_xhigh_po as
 ngspice simulates it (-0.4 ppm/K) beside the kit's (about -2,480 ppm/K at tt);
@@ -97,19 +108,69 @@ comparator's bs, the held decision and the latched controls change only in their
 windows. The ideal code is taken from the emitter voltages that the array
 sampled at the end of each phi1. It lies within 0.05 LSB of the ideal code of
 the unloaded sensor, because each emitter line carries 4 pF. Beside the analog
-power-down current, note the logic's leakage: 4.72 uW at ff_100C_1v95 (about
-2.4 uA), from OpenSTA on the synthesised netlist with that corner's Liberty and
-the tt conversion's activity, run outside CI with `measure/logic_power.py` (an
-estimate; the hardened logic's figure comes with the flow, DR5).
+power-down current, note the logic's leakage with pd high: 7.23 uW at
+ff_100C_1v95, 3.71 uA at 1.95 V, from OpenSTA on the routed netlist with its
+extracted parasitics (flow bench). It is an upper bound, because the kit's fast
+Liberty is at 100 C and the macro's range ends at 70 C, and it is far above the
+analog part's 5 nA (DR5); gating the logic's supply is a later mode.
 
 ![Transistor conversion at tt](doc/plots/conversion_tt.png)
 
-![Ideal code of the schematic sensor](doc/plots/sensor_code.png)
+The datasheet, `doc/datasheet.md`, holds the pins, timing, calibration and the
+curves. Its plots are drawn by `scripts/plot_results.py` from a whole sign-off
+run's results, and its results table is written by `scripts/datasheet_table.py`
+from that run's `spec/table.md`; each says which run it came from.
 
-The conversion plot is drawn by `scripts/plot_results.py` from the conv bench's
-record of a `signoff sim` run at tt of the circuit of commit 8f170ea (code 990,
-the same as in CI), and the sensor plot from the trim bench's points at tt, 1.8 V
-(schematic).
+### Model
+
+`rtl/padtempadc_model.sv` is the macro's real-number model for chip
+simulation. It has the macro's pins and real inputs for die temperature and
+supply, evaluates each PNP's VEB from its saturation current, temperature and
+bias current, the master current with its trim step, supply term and the kit's
+coefficient of res_xhigh_po, and the array's charge packets with each unit's
+capacitance, the DEM pointer, ota1's gain and its offset under the chopper. It
+instantiates padtempadc_ctrl, so the model and the transistors share one logic.
+Icarus and Verilator both run it (`tests/test_model.py`).
+
+The model bench (`benches/model.py`) takes its parameters from block runs at
+the corner it is given (`benches/model_blocks.py`): the trim search, the sensor
+over 0 to 70 C in 5 C steps at 1.62, 1.8 and 1.98 V at the trimmed code, the
+master current's power of the resistor, ota1's gain and offset, the array's
+unit capacitances and the emitter lines' capacitance. It then converts at the
+45 points, trims at 35 C and 1.8 V by one code offset, reads the codes by the
+fixed transfer of `measure/temperature_fit.py` and prints the largest error.
+The transfer is fitted once to the model's ideal code at tt and 1.8 V by
+`scripts/fit_temperature.py`. Mismatch samples give each sample's PNPs, units
+and ota1 offset. The conv bench runs the same block runs and the model at its
+own corner, temperature and supply, with the resistor's coefficient as ngspice
+simulates it, and prints model_error_lsb against the transistor code.
+
+The model tests run in `make test`: with 5 mV of ota1 offset and μ from 0.48 to
+0.51 the code stays within 0.20 LSB of 2048·μ (DR1), and the same offset with
+the chopper held still in a copy moves it by 49 LSB; an ideal parameter set
+gives exactly the code of an ideal second-order loop in both simulators; a
+missing, garbled or incomplete parameter file fails.
+
+### Noise and the hardened logic
+
+The noise bench estimates the rms temperature noise of one conversion from
+.noise, because ngspice has no periodic noise analysis. It runs the sensor
+lines and int1 in each phase with the switches held by DC levels, and
+`measure/noise_fold.py` carries each spectrum through the sampling instants and
+the decimation filter from 250 Hz up. res_xhigh_po makes no noise in ngspice
+(0.026 of a plain resistor's density), so the bench adds an equivalent noise
+current across each of bias_core's resistors. ota1's thermal noise is the
+largest part (0.029 to 0.042 C), and the chopper removes only about 8% of
+ota1's flicker noise. Counted from 0.1 Hz, the pnp flicker noise raises the
+total to about 0.075 C.
+
+`make flow` (the flow bench) takes padtempadc_ctrl through the stock OpenROAD
+flow on sky130hd with sky130_fd_sc_hd. The flow repairs timing at ss_n40C_1v60
+and ff_100C_1v95 with a 5% derate, and the bench times the extracted layout
+again at those two corners and at ss_100C_1v60 and ff_n40C_1v95, the four
+Liberty corners that bracket 0 to 70 C. The routed block has 688 cells, 57 of
+them flip-flops, on a die of 131.5 by 131.5 um. Its setup slack is set by the
+100 ns budget that the SDC gives sel, chop and rst_int.
 
 The reference is also started at the lowest and highest trim codes by
 `make bias-startup-codes` (startup bench, schematic, supply ramp from 0 V), which
@@ -136,8 +197,6 @@ run on the circuit of commit 8f170ea gave:
 | sample 1 | 990 | 989.91 | 0.09 LSB | 0.396 V | 0 |
 | sample 2 | 988 | 988.16 | 0.16 LSB | 0.444 V | 0 |
 
-The target exits with signoff's status, which stays non-zero while the agreement
-row has no model to measure; `make conv` does the same.
 
 `make crossings`, outside CI, runs each block's shortest bench (startup, trim,
 phase_gen, bus_decode, pd, ota1, ota2) at ss at 70 C, at ff at 0 C and 1.62 V,
@@ -173,9 +232,11 @@ make test     # builds, runs the project's tests and the whole sign-off (what .c
 ```
 
 `make conv` runs the conv bench at tt, 1.8 V, 27 C (about 35 to 45 minutes of one
-core) and prints the code with its temperature by the fit in
+core) and prints the code with its temperature by the fixed transfer in
 `measure/temperature_fit.py`, which `scripts/fit_temperature.py` generates from
-the schematic sensor at the typical corner.
+the model at the typical corner. `make flow` hardens the logic alone (about two
+minutes). The plotting scripts need matplotlib (`python3 -m pip install
+matplotlib`); nothing in CI imports it.
 
 ## Sign-off
 
@@ -197,9 +258,11 @@ Its own rows add ota1's gain, the chopper check with a mismatch sample
 (int1_chop_offset), the order of the latched controls (control_order), the count
 of latch changes outside their windows in the conversion and wake runs, the
 summing-node excursion of int1 and the bus decode with bs held between the
-rails. Three planted faults are patches that the sign-off applies to a copy: a
-start-up kick capacitor tied to VSS, a chopper stuck in one state, and a stale
-reset-cycle bit summed into the filter.
+rails. Four planted faults are patches that the sign-off applies to a copy: a
+start-up kick capacitor tied to VSS, a chopper stuck in one state, an IE2 mirror
+unit drawn with L = 2 in place of L = 20 (which the model bench's parameters
+carry into temperature_error), and a stale reset-cycle bit summed into the
+filter.
 
 The whole-macro benches run Gear integration at reltol 1e-4 with device bypass
 and steps of at most 1 us. The design notes keep the comparison with 50 ns steps
@@ -239,11 +302,12 @@ and .ci/run would take about 100 to 110 minutes, near the 120-minute limit of CI
 |---|---|
 | `xschem/` | leaf cells, one block a schematic, with the reason for each size beside the device |
 | `spice/` | int1, int2, modulator and padtempadc_analog, each with its wire loads in a file of its own; the logic's co-simulation wrapper; the probe runs that the OTA loop benches share |
-| `rtl/` | padtempadc_ctrl and its co-simulation top |
-| `benches/` | ngspice decks and the command benches that build decks |
+| `rtl/` | padtempadc_ctrl, its co-simulation top and the real-number model |
+| `benches/` | ngspice decks, the command benches that build decks, and the model's sweep testbench |
 | `measure/` | measurement code that the benches call, with its tests in `tests/` |
 | `layout/` | Magic scripts of the drawn cells, run by `make layout` |
-| `doc/` | blocks and ports, design review, design notes, plots |
+| `flow/` | OpenROAD flow configuration and constraints of the logic, run by `make flow` |
+| `doc/` | datasheet, blocks and ports, design review, design notes, plots |
 
 See `doc/blocks.rst` for ports and phases, `doc/design_review.rst` for the faults
 found in the plan and what covers each, and `doc/design_notes.rst` for the design
