@@ -40,9 +40,12 @@ so signoff reports each row as met on the schematic. Unless a row says
 otherwise, the figures are from the run of .ci/run on a clean clone of commit
 de22735, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
 "int1 core extracted" marks the rows whose bench holds the three drawn cells.
-The rows of the model, the logic bench, the noise estimate and the flow come from
-`signoff sim` runs of each of their benches at each corner on the working tree
-of the change that added them, until a CI run records them.
+The rows of the agreement, the model, the logic bench, the noise estimate and
+the flow come from the run of .ci/run on a clean clone of commit 845f37c, which
+gave the same figures as de22735 for every earlier row. signoff reports the
+model rows as met "on the schematic", because the model's block runs are
+schematic (with the int1 core extracted); the figures themselves are the
+model's.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
@@ -69,15 +72,15 @@ of the change that added them, until a CI run records them.
 | trim_step (project) | at most 8% | 5.17% (ss) to 5.18% (ff) | trim | schematic |
 | trim_monotonic (project) | 1 | 1 at every corner | trim | schematic |
 | bias_room (project) | at least 0 mV | 65 (ff) to 90.1 mV | trim | schematic |
-| agreement | at most 3 LSB | not yet run in CI; at tt the model gives code 990 (2048·μ = 990.38), where the last CI run's transistor conversion gave 990 | conv | schematic, int1 core extracted, against the model |
-| temperature_error | within 2.0 C | tt 0.44, ss 0.54, ff 0.50 C | model | model |
-| temperature_error_mismatch | within 2.0 C | 0.33 to 0.67 C over 8 samples at tt | model | model |
+| agreement | at most 3 LSB | 0 LSB at every corner: model codes 990, 907 and 1123 (2048·μ of 990.38, 906.53 and 1122.92) against the transistors' 990, 907 and 1123 | conv | schematic, int1 core extracted, against the model |
+| temperature_error | within 2.0 C | tt 0.44, ss 0.54, ff 0.50 C over 0 to 70 C and 1.62 to 1.98 V | model | model |
+| temperature_error_mismatch | within 2.0 C | 0.33 to 0.67 C over 8 samples at tt (sample 1 the worst) | model | model |
 | logic_bench | 0 failures | 0, around the RTL and around the synthesised netlist | logic | model with RTL and netlist in Icarus |
 | flow_violations | 0 | 0 (routing 0, antenna 0) | flow | extracted layout of the hardened logic |
 | flow_setup_slack | at least 0 ns | 95.79 ns (ss_n40C_1v60; 98.55 to 98.63 at ff) | flow | extracted layout of the hardened logic |
 | flow_hold_slack | at least 0 ns | 0.124 ns (ff_n40C_1v95; 0.137 at ff_100C_1v95) | flow | extracted layout of the hardened logic |
-| temperature_error_1c (stretch) | within 1.0 C | met, as temperature_error | model | model |
-| noise (stretch) | at most 0.05 C | tt 0.050, ss 0.044, ff 0.057 C (missed at ff) | noise | estimate from .noise, schematic, int1 core extracted |
+| temperature_error_1c (stretch) | within 1.0 C | 0.54 C (ss), met | model | model |
+| noise (stretch) | at most 0.05 C | tt 0.0500, ss 0.0443, ff 0.0569 C (missed at ff; a stretch row gates nothing) | noise | estimate from .noise, schematic, int1 core extracted |
 
 The trim bench also prints the temperature coefficient of res_xhigh_po as
 ngspice simulates it (-0.4 ppm/K) beside the kit's (about -2,480 ppm/K at tt);
@@ -116,10 +119,12 @@ analog part's 5 nA (DR5); gating the logic's supply is a later mode.
 
 ![Transistor conversion at tt](doc/plots/conversion_tt.png)
 
+![Error after the one-point trim](doc/plots/model_error.png)
+
 The datasheet, `doc/datasheet.md`, holds the pins, timing, calibration and the
 curves. Its plots are drawn by `scripts/plot_results.py` from a whole sign-off
 run's results, and its results table is written by `scripts/datasheet_table.py`
-from that run's `spec/table.md`; each says which run it came from.
+from that run's `spec/table.md`; both come from the CI run of commit 845f37c.
 
 ### Model
 
@@ -244,13 +249,12 @@ The project needs `signoff`, the sign-off command installed on the CI machine.
 `make test` ends with `signoff run` on each drawn cell's configuration
 (`signoff/ota1.toml`, `signoff/cmfb1.toml`, `signoff/cap_array1.toml`) and then
 on `signoff/padtempadc.toml`, whose last line is the verdict. Only SIGNOFF PASS is
-signed off. In the run of .ci/run on a clean clone of commit de22735 the three
-cells' configurations ended in SIGNOFF PASS, with cap_array1's planted layout
-fault caught, and padtempadc's failed only on the items of the pending list,
-`signoff/pending`, and on a pending row that the run showed to be met (ota1's
-phase margin, whose bench holds undrawn blocks and is judged on them as
-schematic); that row is gone from the list. Its three planted faults passed
-3 of 3.
+signed off. In the run of .ci/run on a clean clone of commit 845f37c every
+configuration ended in SIGNOFF PASS: the three cells', with cap_array1's planted
+layout fault caught, and padtempadc's, with its four planted faults passing 4 of
+4. The stretch row noise is printed as missed at ff and gates nothing.
+`signoff/pending` still holds one item of the project's own, conv_cpu_time,
+which signoff does not judge.
 
 `signoff/padtempadc.toml` includes the specification's locked rows
 (`signoff/padtempadc.limits.toml`), lists the leaf cells and names the benches.
@@ -270,31 +274,33 @@ that chose these settings.
 
 ## CPU time
 
-From the run of .ci/run on a clean clone of commit de22735 on an 8-core machine,
-with nothing else running. The conv figure is the bench's own cpu_minutes; the
-others are the span of each run's files, one ngspice thread a run.
+From the run of .ci/run on a clean clone of commit 845f37c on an 8-core machine,
+with one more conversion running beside it. The conv and model figures are the
+benches' own cpu_minutes; the others are the span of each run's files, one
+ngspice thread a run.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| conv | 3 corners | 46.9 (tt), 45.8 (ss), 44.5 (ff) min of CPU |
-| wake | 3 corners, two releases each | 5.8 to 6.6 min |
-| pd | ff | 4.0 min |
-| int1_chop | 2 mismatch samples at tt | 4.1 and 4.2 min |
-| phase_gen | 3 corners | 1.6 to 1.8 min |
-| bus_decode | 3 corners | 0.6 min |
-| ota1, ota2 | 3 corners each | 0.1 to 0.3 min |
+| conv | 3 corners | 39.9 (tt), 41.1 (ss), 39.3 (ff) min of CPU, the model's block runs included |
+| wake | 3 corners, two releases each | 4.6 to 4.8 min |
+| int1_chop | 2 mismatch samples at tt | 4.2 min each |
+| pd | ff | 2.5 min |
+| flow | 1 run, two threads | 2.3 min |
+| phase_gen | 3 corners | 1.7 min |
+| model | 3 corners and 8 mismatch samples at tt | 0.6 to 0.7 min each |
+| noise | 3 corners | 0.5 min |
+| ota1, ota2, bus_decode | 3 corners each | under 0.6 min |
 | trim, startup, logic | 81, 3 and 1 runs | under 0.1 min each |
-| faults | 3 planted faults | 4.0 min in all |
+| faults | 4 planted faults | 4.2 min in all |
 | ota1, cmfb1, cap_array1 | each cell's own sign-off, with DRC, LVS and extraction | under 1 min each |
 
-The whole of .ci/run took 53.1 minutes of wall time, over the 45-minute aim; the
-three conversions set that time. A second run on a clean clone of commit
-7073ce2, the same circuit with the README and pending list brought up to date,
-took 43.7 minutes, with conversions of 35.3 (ff) to 37.9 (ss) minutes of CPU,
-so the machine's speed moves these figures by about a fifth. A conversion takes 35 to 47 minutes of one core
-against an aim of 20 (conv_cpu_time on the pending list). On a 2-core machine
-two conversions would run together and the third after them, about 90 minutes,
-and .ci/run would take about 100 to 110 minutes, near the 120-minute limit of CI.
+The whole of .ci/run took 48.6 minutes of wall time, over the 45-minute aim;
+the three conversions set that time. Over the CI runs so far the same
+conversion took 35 to 47 minutes of one core, so the machine's speed moves these
+figures by about a third. A conversion stays over its aim of 20 minutes
+(conv_cpu_time on the pending list). On a 2-core machine two conversions would
+run together and the third after them, about 90 minutes, and .ci/run would take
+about 100 to 110 minutes, near the 120-minute limit of CI.
 
 ## Layout of the project
 
