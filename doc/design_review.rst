@@ -30,7 +30,8 @@ First review (DR1 to DR14)
      - Schematic: the int1_chop bench (row int1_chop_offset) runs int1 with a
        mismatch sample that gives ota1 about 6.5 mV of offset against the matched
        run. Model: the model bench takes ota1's offset of each mismatch sample
-       (up to 13.4 mV in the eight samples, row temperature_error_mismatch), and
+       (from -6.5 to 13.4 mV in the eight samples of the CI run of commit
+       845f37c, row temperature_error_mismatch), and
        the model test ``tests/test_model.py`` sweeps μ from 0.48 to 0.51 with
        5 mV of offset (largest code error 0.20 LSB) and shows that the same
        offset with the chopper held still moves the code by 49 LSB.
