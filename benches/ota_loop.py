@@ -44,8 +44,6 @@ def main(arguments):
     if len(arguments) < 2:
         raise SystemExit("usage: python3 benches/ota_loop.py DECK CONFIGURATION [CONFIGURATION ...]")
     deck, configurations = Path(arguments[0]), arguments[1:]
-    if deck.stem not in NETS:
-        raise SystemExit(f"ota_loop: no bias nets for {deck}")
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
