@@ -10,18 +10,20 @@ from measure import trim  # noqa: E402
 OUTPUTS = ("ie1", "ie2", "iota1", "iota2", "ivcm")
 
 
-def bias_cards(header, netlist, workdir, vdd, temp, nets):
+def bias_cards(header, netlist, workdir, vdd, temp, nets, code=None):
     """The trim code and the cards of the reference, with each bias output on its net in nets.
 
-    An output that nets leaves out drives its block's own input stack on a net of its own. The reference
-    is found once by the trim search at 1.8 V and 35 C, as a part is trimmed, and its two gate voltages at
-    the run's supply and temperature become node sets, so that the operating point lands on the running
-    state of the beta multiplier and not on its zero-current one.
+    An output that nets leaves out drives its block's own input stack on a net of its own. The code comes
+    from the trim search at 1.8 V and 35 C, as a part is trimmed, which runs here unless the bench passes
+    the code it has found. The reference's two gate voltages at the run's supply and temperature become
+    node sets, so that the operating point lands on the running state of the beta multiplier and not on
+    its zero-current one.
     """
     unknown = set(nets) - set(OUTPUTS)
     if unknown:
         raise ValueError(f"bias_dist has no output {', '.join(sorted(unknown))}")
-    code, _ = trim.find_trim_code(header, netlist, workdir)
+    if code is None:
+        code, _ = trim.find_trim_code(header, netlist, workdir)
     point = trim.operating_point(header, netlist, workdir, code, vdd, temp, name="bias_point")
     ports = {name: nets.get(name, f"bias_{name}") for name in OUTPUTS}
     cards = [f"* bias_core and bias_dist at trim code {code}",

@@ -42,14 +42,22 @@ def main():
     # Trim at 35 C and 1.8 V, then read every code by the fixed transfer
     offset, errors = accuracy.trimmed_errors(results)
     worst_temp, worst_vdd, worst_error = accuracy.worst(errors)
+
+    # The same for the unrounded code 2048·mu, which leaves out the code's rounding
+    unrounded_offset, unrounded = accuracy.unrounded_errors(results)
+    unrounded_temp, unrounded_vdd, unrounded_error = accuracy.worst(unrounded)
     rows = ["# temp_c vdd_v code mu error_c (model, one-point trim at 35 C and 1.8 V)"]
     for point, (_, _, error) in zip(results, errors):
         rows.append(f"{point['temp']:g} {point['vdd']:g} {point['code']} {point['mu']:.9f} {error:.4f}")
     (workdir / "model_sweep.txt").write_text("\n".join(rows) + "\n")
     say(f"trim offset {offset:+.2f} codes; largest error {worst_error:+.3f} C at {worst_temp:g} C, {worst_vdd:g} V")
+    say(f"unrounded: trim offset {unrounded_offset:+.3f} codes; largest error {unrounded_error:+.3f} C at "
+        f"{unrounded_temp:g} C, {unrounded_vdd:g} V")
     for supply in SUPPLIES:
         line = " ".join(f"{error:+.2f}" for _, point_vdd, error in errors if point_vdd == supply)
         say(f"errors in C at {supply:g} V, 0 to 70 C: {line}")
+        line = " ".join(f"{error:+.2f}" for _, point_vdd, error in unrounded if point_vdd == supply)
+        say(f"unrounded errors in C at {supply:g} V, 0 to 70 C: {line}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim_code = {info['trim_code']}")
@@ -60,6 +68,8 @@ def main():
         tag = f"{supply:g}".replace(".", "v")
         print(f"error_{tag}_c = {max(abs(error) for _, point_vdd, error in errors if point_vdd == supply):.4f}")
     print(f"error_c = {abs(worst_error):.4f}")
+    print(f"trim_offset_unrounded_codes = {unrounded_offset:.3f}")
+    print(f"error_unrounded_c = {abs(unrounded_error):.4f}")
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     say(f"done in {(time.time() - started) / 60:.1f} minutes of wall time")
 

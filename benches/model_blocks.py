@@ -382,15 +382,20 @@ def read_emitter(folder):
 
 # Block runs
 
-def measure(header, netlist, workdir, vdd, temp):
-    """Parameters of the model from the block runs at this corner or sample, and what they came from."""
+def measure(header, netlist, workdir, vdd, temp, search=None):
+    """Parameters of the model from the block runs at this corner or sample, and what they came from.
+
+    search is the trim search's (code, currents) where the bench has run it already.
+    """
     workdir = Path(workdir).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     info = {}
 
     # Trim search at 1.8 V and 35 C
-    say("searching the 16 trim codes at 1.8 V and 35 C")
-    code, currents = trim.find_trim_code(header, netlist, workdir)
+    if search is None:
+        say("searching the 16 trim codes at 1.8 V and 35 C")
+        search = trim.find_trim_code(header, netlist, workdir)
+    code, currents = search
     info.update(trim_code=code, search_currents_na=currents)
     master_a, master_step = fit_master(currents)
     say(f"trim code {code}; master {currents[0]:.1f} to {currents[-1]:.1f} nA, fit {master_a * 1e9:.2f} nA "
@@ -440,7 +445,7 @@ def measure(header, netlist, workdir, vdd, temp):
 
     # Emitter lines
     say(f"measuring the emitter lines' capacitance at {vdd:g} V and {temp:g} C")
-    line_code, point, bias = bias_point.bias_cards(header, netlist, workdir, vdd, temp, {"ie1": "e1", "ie2": "e2"})
+    _, point, bias = bias_point.bias_cards(header, netlist, workdir, vdd, temp, {"ie1": "e1", "ie2": "e2"}, code)
     log = trim.run_ngspice(emitter_deck(header, netlist, workdir, vdd, bias), workdir)
     state = trim.read_values(log, ["op_gate_p", "op_gate_n", "op_ve1", "op_ve2"])
     for name in ("gate_p", "gate_n", "ve1", "ve2"):
@@ -455,7 +460,7 @@ def measure(header, netlist, workdir, vdd, temp):
 
     # ota1 offset in unity feedback
     say("measuring ota1's offset in unity feedback")
-    offset_code, _, bias = bias_point.bias_cards(header, netlist, workdir, vdd, temp, {"iota1": "ibias"})
+    _, _, bias = bias_point.bias_cards(header, netlist, workdir, vdd, temp, {"iota1": "ibias"}, code)
     text, _ = int1_chop.simulate(int1_chop.offset_deck(header, netlist, vdd, bias), "ota1_offset", workdir)
     found = re.search(r"(?m)^v\(outp\)-v\(outn\)\s*=\s*(\S+)", text)
     if not found:
@@ -465,7 +470,7 @@ def measure(header, netlist, workdir, vdd, temp):
 
     # ota1 gain in hold
     say("running ota1's loop bench for its gain in hold")
-    loop_code = ota_loop.run_loop(ROOT / "benches" / "ota1.sp", header, netlist, workdir, vdd, temp)
+    ota_loop.run_loop(ROOT / "benches" / "ota1.sp", header, netlist, workdir, vdd, temp, code)
     # Cint alone closes the hold loop, so its feedback factor is close to 1 and the low-frequency
     # loop gain stands for ota1's own gain
     try:
@@ -473,8 +478,6 @@ def measure(header, netlist, workdir, vdd, temp):
     except (OSError, ValueError) as error:
         raise BlockRunError(f"ota1's hold loop gives no gain: {error}") from None
     params["ota1_gain"] = 10 ** (gain_db / 20)
-    if len({code, line_code, offset_code, loop_code}) != 1:
-        raise BlockRunError(f"the trim searches chose codes {code}, {line_code}, {offset_code} and {loop_code}")
 
     # Design constants of int2 and the comparator
     params["int2_gain"] = area_ratio(netlist.read_text())

@@ -18,7 +18,6 @@ from measure import conversion, noise_fold, trim  # noqa: E402
 SWEEP = "dec 10 0.1 1e10 1"
 TEST_CURRENT = 0.25e-6
 SILENT_RATIO = 0.5
-DRIFT_HZ = 0.1
 OPERATING_LIMIT = 0.2
 
 RESISTOR = re.compile(r"(?im)^(xr\w*)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\b(.*)$")
@@ -37,6 +36,9 @@ INT1_PORTS = ([f"sel{unit}" for unit in range(13)] + [f"selb{unit}" for unit in 
               + ["chop", "chopb", "rst", "rstb", "phi1", "phi1b", "phi2", "phi2b",
                  "dsamp", "dsampb", "dmove", "dmoveb", "vsamp", "vsampb", "vmove", "vmoveb"])
 CONTROL_LINES = INT1_PORTS + ["phi1d", "phi1db", "phi2d", "phi2db"]
+
+# Parts of the total, as (group, kind)
+PARTS = [(group, kind) for group in ("sensor", "bias_resistor", "sampling", "ota1") for kind in ("thermal", "flicker")]
 
 
 def say(text):
@@ -213,13 +215,34 @@ def main():
         if abs(differential) > OPERATING_LIMIT or abs(common - vdd / 2) > OPERATING_LIMIT:
             raise noise_fold.NoiseError(f"int1 is out of its range in the {state} state (x1 {differential:.3f} V, "
                                         f"common mode {common:.3f} V), so the operating point is false")
-    ideal = conversion.ideal_code(point_values["ve1"], point_values["ve2"])
-    full_scale = noise_fold.ALPHA * (point_values["ve2"] - point_values["ve1"]) + point_values["ve2"]
+    say(f"ve1 {point_values['ve1']:.5f} V, ve2 {point_values['ve2']:.5f} V")
+
+    figures, largest = fold(workdir, point_values["ve1"], point_values["ve2"])
+    print(f"trim_code = {code}")
+    print(f"res_xhigh_po_density_nv = {values['simulated_density'] * 1e9:.4f}")
+    print(f"plain_resistor_density_nv = {values['plain_density'] * 1e9:.4f}")
+    print(f"res_xhigh_po_noise_ratio = {ratio:.4f}")
+    print(f"res_xhigh_po_noise_added = {int(silent)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5f}")
+    # The name goes on a line of its own without '=', so that it is not read as a figure
+    print(f"largest part: {largest}, {figures['largest_part_rms_c']:.5f} C")
+    say(f"rms_c {figures['rms_c']:.4f} C from {noise_fold.SPREAD_HZ:.2f} Hz up, {figures['rms_0p1hz_c']:.4f} C from "
+        f"{noise_fold.DRIFT_HZ:g} Hz, {figures['rms_250hz_c']:.4f} C from {noise_fold.CONVERSION_HZ:.0f} Hz; largest part "
+        f"{largest} (schematic, ota1, cmfb1 and cap_array1 as the netlist gives them)")
+
+
+def fold(workdir, ve1, ve2):
+    """Figures in C, and the name of the largest part, from the spectra that the noise runs wrote in
+    workdir, at the sensor's operating point."""
+    workdir = Path(workdir)
+    ideal = conversion.ideal_code(ve1, ve2)
+    full_scale = noise_fold.ALPHA * (ve2 - ve1) + ve2
     per_lsb = noise_fold.kelvin_per_lsb(ideal)
     bits = noise_fold.loop_bits(ideal / noise_fold.FULL_SCALE)
-    say(f"ve1 {point_values['ve1']:.5f} V, ve2 {point_values['ve2']:.5f} V, ideal code {ideal:.2f}, "
-        f"{per_lsb:.4f} C per LSB")
+    say(f"ideal code {ideal:.2f}, {per_lsb:.4f} C per LSB")
 
+    # Read and group every run's spectra
     tables, sweeps = {}, {}
     for name in [name for name, _ in SENSOR_OUTPUTS] + [name for name, _ in PHASE2_RUNS]:
         sweeps[name], columns = noise_fold.read_table(workdir / f"{name}.dat")
@@ -229,13 +252,15 @@ def main():
         raise noise_fold.NoiseError("the .noise runs were not made on one sweep")
     length = len(frequency)
 
-    # Fold the sensor lines through both samples of every cycle
-    say("folding the spectra through the sampling instants and the decimation filter")
+    say("folding the spectra through the sampling instants and the decimation filter, from "
+        + ", ".join(f"{low:.3g} Hz" for _, low in noise_fold.BANDS))
     results = {}
-    for low, suffix in ((noise_fold.LOW_HZ, ""), (DRIFT_HZ, "_drift")):
+    for suffix, low in noise_fold.BANDS:
         sensor = noise_fold.Sampler(noise_fold.sensor_streams(bits, full_scale), low)
         plain = noise_fold.Sampler(noise_fold.integrator_streams(bits, full_scale), low)
         chopped = noise_fold.Sampler(noise_fold.integrator_streams(bits, full_scale, noise_fold.chopper_signs()), low)
+
+        # Fold the sensor lines through both samples of every cycle
         for group in ("sensor", "bias_resistor"):
             for kind in ("thermal", "flicker"):
                 a, b, delta, veb2 = (spectrum(tables[name], group, kind, length) for name in ("a", "b", "delta", "veb2"))
@@ -243,7 +268,7 @@ def main():
                 results[(group, kind, suffix)] = sensor.variance(
                     frequency, [a, b], {(0, 1): noise_fold.sensor_cross(delta, veb2)})
 
-        # Fold the integrator's own charge, ota1 through the chopper's signs
+        # Fold the integrator's own charge, ota1 through the chopper's signs and held still
         for group, sampler in (("sampling", plain), ("ota1", chopped), ("ota1_unchopped", plain), ("bench", plain)):
             source = "ota1" if group == "ota1_unchopped" else group
             for kind in ("thermal", "flicker"):
@@ -251,39 +276,38 @@ def main():
                 results[(group, kind, suffix)] = sampler.variance(
                     frequency, [q1, q2_0, q2_1], {(1, 2): noise_fold.correlated(q2_0, q2_1)})
 
-    def rms_c(*keys):
-        return per_lsb * sum(results[key] for key in keys) ** 0.5
+    def rms_c(suffix, *pairs):
+        return per_lsb * sum(results[(group, kind, suffix)] for group, kind in pairs) ** 0.5
+
+    # Total of each band, and the chopper held still in the row's band
+    totals = {suffix: rms_c(suffix, *PARTS) for suffix, _ in noise_fold.BANDS}
+    bench = rms_c("", ("bench", "thermal"), ("bench", "flicker"))
+    if bench > 0.1 * totals[""]:
+        raise noise_fold.NoiseError(f"devices outside the blocks make {bench:.3g} C of {totals['']:.3g} C")
+    held = [pair if pair != ("ota1", "flicker") else ("ota1_unchopped", "flicker") for pair in PARTS]
+    parts = {f"{group}_{kind}": rms_c("", (group, kind)) for group, kind in PARTS}
+    largest, largest_c = noise_fold.largest(parts)
 
     figures = {
-        "sensor_thermal_rms_c": rms_c(("sensor", "thermal", "")),
-        "sensor_flicker_rms_c": rms_c(("sensor", "flicker", "")),
-        "bias_resistor_rms_c": rms_c(("bias_resistor", "thermal", ""), ("bias_resistor", "flicker", "")),
-        "sampling_rms_c": rms_c(("sampling", "thermal", ""), ("sampling", "flicker", "")),
-        "ota1_rms_c": rms_c(("ota1", "thermal", "")),
-        "ota1_flicker_rms_c": rms_c(("ota1", "flicker", "")),
-        "ota1_flicker_unchopped_rms_c": rms_c(("ota1_unchopped", "flicker", "")),
+        "band_low_hz": noise_fold.SPREAD_HZ,
+        "ideal_code": ideal,
+        "kelvin_per_lsb": per_lsb,
+        "sensor_thermal_rms_c": parts["sensor_thermal"],
+        "sensor_flicker_rms_c": parts["sensor_flicker"],
+        "sensor_rms_c": rms_c("", ("sensor", "thermal"), ("sensor", "flicker")),
+        "bias_resistor_rms_c": rms_c("", ("bias_resistor", "thermal"), ("bias_resistor", "flicker")),
+        "sampling_rms_c": rms_c("", ("sampling", "thermal"), ("sampling", "flicker")),
+        "ota1_rms_c": parts["ota1_thermal"],
     }
-    figures["sensor_rms_c"] = noise_fold.rss([figures["sensor_thermal_rms_c"], figures["sensor_flicker_rms_c"]])
-    bench = rms_c(("bench", "thermal", ""), ("bench", "flicker", ""))
-    parts = [figures[name] for name in ("sensor_rms_c", "bias_resistor_rms_c", "sampling_rms_c", "ota1_rms_c", "ota1_flicker_rms_c")]
-    total = noise_fold.rss(parts)
-    if bench > 0.1 * total:
-        raise noise_fold.NoiseError(f"devices outside the blocks make {bench:.3g} C of {total:.3g} C")
-    drift = per_lsb * sum(results[(group, kind, "_drift")] for group in ("sensor", "bias_resistor", "sampling", "ota1")
-                          for kind in ("thermal", "flicker")) ** 0.5
-
-    print(f"trim_code = {code}")
-    print(f"ideal_code = {ideal:.3f}")
-    print(f"kelvin_per_lsb = {per_lsb:.5f}")
-    print(f"res_xhigh_po_density_nv = {values['simulated_density'] * 1e9:.4f}")
-    print(f"plain_resistor_density_nv = {values['plain_density'] * 1e9:.4f}")
-    print(f"res_xhigh_po_noise_ratio = {ratio:.4f}")
-    print(f"res_xhigh_po_noise_added = {int(silent)}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.5f}")
-    print(f"rms_c_from_0p1_hz = {drift:.5f}")
-    print(f"rms_c = {total:.5f}")
-    say(f"rms_c {total:.4f} C from {noise_fold.LOW_HZ:.0f} Hz up (schematic, ota1, cmfb1 and cap_array1 as the netlist gives them)")
+    for suffix, _ in noise_fold.BANDS:
+        figures[f"ota1_flicker{suffix}_rms_c"] = rms_c(suffix, ("ota1", "flicker"))
+        figures[f"ota1_flicker_unchopped{suffix}_rms_c"] = rms_c(suffix, ("ota1_unchopped", "flicker"))
+    figures["rms_unchopped_c"] = rms_c("", *held)
+    figures["largest_part_rms_c"] = largest_c
+    figures["rms_0p1hz_c"] = totals["_0p1hz"]
+    figures["rms_250hz_c"] = totals["_250hz"]
+    figures["rms_c"] = totals[""]
+    return figures, largest
 
 
 if __name__ == "__main__":

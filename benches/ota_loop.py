@@ -18,7 +18,7 @@ NETS = {
 }
 
 
-def run_loop(deck, header, netlist, workdir, vdd, temp):
+def run_loop(deck, header, netlist, workdir, vdd, temp, code=None):
     """Bias the deck's OTA from the trimmed reference and run its probe runs in workdir; the trim code."""
     deck, workdir = Path(deck), Path(workdir)
     block = deck.stem
@@ -26,8 +26,9 @@ def run_loop(deck, header, netlist, workdir, vdd, temp):
         raise ValueError(f"no bias nets for {deck}")
 
     # Trim the reference and take its bias at this corner
-    print(f"{block}: trimming the reference at 1.8 V and 35 C", file=sys.stderr, flush=True)
-    code, point, cards = bias_point.bias_cards(header, netlist, workdir, vdd, temp, NETS[block])
+    if code is None:
+        print(f"{block}: trimming the reference at 1.8 V and 35 C", file=sys.stderr, flush=True)
+    code, point, cards = bias_point.bias_cards(header, netlist, workdir, vdd, temp, NETS[block], code)
     print(f"{block}: trim code {code}, master {point['master_na']:.1f} nA at {vdd:g} V and {temp:g} C",
           file=sys.stderr, flush=True)
 

@@ -44,6 +44,17 @@ def trimmed_errors(points):
     return offset, errors
 
 
+def unrounded_errors(points):
+    """As trimmed_errors, for the unrounded code 2048·mu of each point, trimmed by its own offset."""
+    unrounded = []
+    for point in points:
+        mu = point.get("mu")
+        if isinstance(mu, bool) or not isinstance(mu, (int, float)) or not 0 < mu < 1:
+            raise conversion.MeasurementError(f"a point's mu is not a number between 0 and 1: {point!r}")
+        unrounded.append({"temp": point.get("temp"), "vdd": point.get("vdd"), "code": conversion.FULL_SCALE * mu})
+    return trimmed_errors(unrounded)
+
+
 def worst(errors):
     """The (temperature, supply, error) whose error is largest in magnitude; the first of equals."""
     if not errors:

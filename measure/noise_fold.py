@@ -13,9 +13,17 @@ FULL_SCALE = 2048
 WEIGHTS = [CYCLES + 1 - cycle for cycle in range(1, CYCLES + 1)]
 WEIGHT_SUM = sum(WEIGHTS)
 
-# One conversion with its reset cycle; noise below its inverse is taken as drift
+# One conversion with its reset cycle
 CONVERSION_S = (CYCLES + 1) * PERIOD
-LOW_HZ = 1 / CONVERSION_S
+CONVERSION_HZ = 1 / CONVERSION_S
+
+# Every conversion starts from reset, so noise below the conversion rate does not cancel between
+# readings. The figure counts down to the lowest frequency that the spread of 100 back-to-back
+# readings sees, and the bands from 0.1 Hz (drift) and from the conversion rate go beside it.
+READINGS = 100
+SPREAD_HZ = CONVERSION_HZ / READINGS
+DRIFT_HZ = 0.1
+BANDS = (("", SPREAD_HZ), ("_0p1hz", DRIFT_HZ), ("_250hz", CONVERSION_HZ))
 
 # The response of the weighted samples is integrated exactly up to SPLIT_HZ. Above it the samples
 # are taken as uncorrelated, which holds for any spectrum that is smooth over a clock frequency.
@@ -163,7 +171,7 @@ class Sampler:
     """Weighted samples of the conversion, as streams of (first sample time, coefficients), one sample
     a clock period, and the variance that spectra give through them."""
 
-    def __init__(self, streams, low_hz=LOW_HZ):
+    def __init__(self, streams, low_hz=SPREAD_HZ):
         if not streams or any(len(coefficients) == 0 for _, coefficients in streams):
             raise NoiseError("a sampler needs streams with coefficients")
         if not 0 < low_hz < SPLIT_HZ:
@@ -192,6 +200,13 @@ class Sampler:
         if len(psds) != len(self.streams):
             raise NoiseError(f"{len(psds)} spectra for {len(self.streams)} streams")
         cross = cross or {}
+        for psd in list(psds) + list(cross.values()):
+            if len(psd) != len(frequency):
+                raise NoiseError(f"a spectrum of {len(psd)} points on a sweep of {len(frequency)}")
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in psd):
+                raise NoiseError("a spectrum holds a value that is not a finite number")
+        if any(not 0 <= first < second < len(psds) for first, second in cross):
+            raise NoiseError(f"cross spectra must pair two streams (i, k) with i < k, not {sorted(cross)}")
         if frequency[0] > self.low_hz:
             raise NoiseError(f"the sweep starts at {frequency[0]:g} Hz, above {self.low_hz:g} Hz")
         if frequency[-1] <= SPLIT_HZ:
@@ -321,3 +336,13 @@ def rss(values):
     if not values or any(not math.isfinite(value) or value < 0 for value in values):
         raise NoiseError(f"cannot add {values!r} as root-sum-square")
     return math.sqrt(sum(value * value for value in values))
+
+
+def largest(parts):
+    """(name, value) of the largest of named parts; the first of equals."""
+    if not parts:
+        raise NoiseError("no parts to choose from")
+    for name, value in parts.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise NoiseError(f"part {name} is {value!r}, not a finite rms value")
+    return max(parts.items(), key=lambda item: item[1])

@@ -23,6 +23,9 @@ crossings: all $(CROSSINGS_CONFIG)
 	@echo "crossing: ff at 0 C and 1.62 V"
 	@signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j $(CROSSINGS_JOBS) --samples 0 \
 	  --corner ff_1v98_70C --at temp=0 --at vdd=1.62 --out build/crossings/ff_0C_1v62 | tee -a build/crossings/results.txt
+	@echo "crossing: ff at 70 C and 1.62 V"
+	@signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j $(CROSSINGS_JOBS) --samples 0 \
+	  --corner ff_1v98_70C --at vdd=1.62 --out build/crossings/ff_70C_1v62 | tee -a build/crossings/results.txt
 	@echo "crossing: ss transistors with low resistance and capacitance"
 	@signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j $(CROSSINGS_JOBS) --samples 0 \
 	  --corner ss_1v62_0C_rc_low --out build/crossings/ss_rc_low | tee -a build/crossings/results.txt

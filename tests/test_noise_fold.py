@@ -31,6 +31,30 @@ def band_power(psd):
     return noise_fold.band_integral(SWEEP, psd, 1.0, SWEEP[-1])
 
 
+def one_over_f(level, pole=POLE_HZ):
+    """K/f up to a pole far above the clock, so that its tail past the sweep is small."""
+    return [level / point / (1 + (point / pole) ** 2) for point in SWEEP]
+
+
+def ramp_response_power(frequencies):
+    """|H(f)|^2 of the ramp weights, summed directly with numpy."""
+    import numpy
+    cycles = numpy.arange(noise_fold.CYCLES)
+    weights = numpy.asarray(noise_fold.WEIGHTS, dtype=float)
+    phases = numpy.exp(-2j * numpy.pi * numpy.outer(frequencies, cycles) * noise_fold.PERIOD)
+    return numpy.abs(phases @ weights) ** 2
+
+
+def write_table(path, columns):
+    """An ngspice wrdata table on SWEEP, from densities in V/sqrt(Hz) by column name."""
+    names = list(columns)
+    total = [math.sqrt(sum(columns[name][index] ** 2 for name in names)) for index in range(len(SWEEP))]
+    lines = [" ".join(["frequency", "onoise_spectrum", *names])]
+    for index, point in enumerate(SWEEP):
+        lines.append(" ".join(f"{value:.12e}" for value in [point, total[index], *(columns[name][index] for name in names)]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def flat_streams(first=1.0, second=1.0):
     first_samples = [first] * noise_fold.CYCLES
     second_samples = [second] * noise_fold.CYCLES
@@ -139,6 +163,156 @@ class Folding(unittest.TestCase):
             self.pair.variance(SWEEP, [band, band], {(0, 1): [-3 * value for value in band]})
         with self.assertRaises(noise_fold.NoiseError):
             noise_fold.Sampler([(0.0, [])])
+
+
+class Bands(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.ramp = {low: noise_fold.Sampler([(noise_fold.PERIOD, noise_fold.WEIGHTS)], low_hz=low)
+                    for _, low in noise_fold.BANDS}
+        cls.chopped = {low: noise_fold.Sampler([(noise_fold.PERIOD, [weight * sign for weight, sign in
+                                                                     zip(noise_fold.WEIGHTS, noise_fold.chopper_signs())])],
+                                               low_hz=low)
+                       for _, low in noise_fold.BANDS}
+
+    def test_band_edges(self):
+        print("the row counts from 2.5 Hz, with 0.1 Hz and the conversion rate beside it")
+        self.assertAlmostEqual(noise_fold.CONVERSION_HZ, 32768 / 131, places=9)
+        self.assertAlmostEqual(noise_fold.SPREAD_HZ, 2.5014, places=4)
+        self.assertEqual([suffix for suffix, _ in noise_fold.BANDS], ["", "_0p1hz", "_250hz"])
+        self.assertEqual([low for _, low in noise_fold.BANDS], [noise_fold.SPREAD_HZ, 0.1, noise_fold.CONVERSION_HZ])
+        self.assertEqual(noise_fold.Sampler([(noise_fold.PERIOD, [1.0])]).low_hz, noise_fold.SPREAD_HZ)
+
+    def test_flicker_below_the_spread_band(self):
+        print("1/f noise from 0.1 to 2.5 Hz reaches the code with the filter's whole DC gain")
+        level = 1e-12
+        psd = one_over_f(level)
+        added = self.ramp[0.1].variance(SWEEP, [psd]) - self.ramp[noise_fold.SPREAD_HZ].variance(SWEEP, [psd])
+        expected = noise_fold.WEIGHT_SUM ** 2 * level * math.log(noise_fold.SPREAD_HZ / 0.1)
+        self.assertAlmostEqual(added / expected, 1, delta=0.003)
+
+    def test_flicker_between_the_spread_band_and_the_conversion_rate(self):
+        print("1/f noise from 2.5 to 250 Hz against a direct sum of the ramp's response")
+        import numpy
+        level = 1e-12
+        psd = one_over_f(level)
+        added = (self.ramp[noise_fold.SPREAD_HZ].variance(SWEEP, [psd])
+                 - self.ramp[noise_fold.CONVERSION_HZ].variance(SWEEP, [psd]))
+        grid = numpy.geomspace(noise_fold.SPREAD_HZ, noise_fold.CONVERSION_HZ, 20001)
+        expected = level * numpy.trapezoid(ramp_response_power(grid), numpy.log(grid))
+        self.assertAlmostEqual(added / expected, 1, delta=0.003)
+        # most of the filter's flicker lies below the conversion rate
+        self.assertGreater(expected, 3 * noise_fold.WEIGHT_SUM ** 2 * level)
+
+    def test_chopper_removes_the_low_bands(self):
+        print("chopped, 1/f noise below 250 Hz adds almost nothing; held still, it dominates")
+        psd = one_over_f(1e-12)
+        chopped = [self.chopped[low].variance(SWEEP, [psd]) for _, low in noise_fold.BANDS]
+        held = [self.ramp[low].variance(SWEEP, [psd]) for _, low in noise_fold.BANDS]
+        self.assertAlmostEqual(chopped[1] / chopped[2], 1, delta=1e-3)
+        self.assertGreater(held[1], held[0])
+        self.assertGreater(held[0], 10 * held[2])
+        self.assertLess(chopped[0], 0.1 * held[0])
+
+    def test_bad_spectra_fail(self):
+        print("refusing a spectrum with a gap, a short one, a sweep that starts too high and a bad pair")
+        sampler = self.ramp[noise_fold.SPREAD_HZ]
+        garbled = one_pole()
+        garbled[40] = float("nan")
+        with self.assertRaises(noise_fold.NoiseError):
+            sampler.variance(SWEEP, [garbled])
+        with self.assertRaises(noise_fold.NoiseError):
+            sampler.variance(SWEEP, [one_pole()[:-1]])
+        # the sweep starts at 3.16 Hz, above the 2.5 Hz band edge
+        with self.assertRaises(noise_fold.NoiseError):
+            sampler.variance(SWEEP[15:], [one_pole()[15:]])
+        pair = noise_fold.Sampler(flat_streams(), low_hz=noise_fold.SPREAD_HZ)
+        with self.assertRaises(noise_fold.NoiseError):
+            pair.variance(SWEEP, [one_pole(), one_pole()], {(1, 0): one_pole()})
+        with self.assertRaises(noise_fold.NoiseError):
+            pair.variance(SWEEP, [one_pole(), one_pole()], {(0, 1): ["x"] * len(SWEEP)})
+
+    def test_largest_part(self):
+        print("naming the largest part in either order, and refusing bad parts")
+        parts = {"ota1_thermal": 0.035, "sensor_flicker": 0.045, "sampling_thermal": 0.019}
+        self.assertEqual(noise_fold.largest(parts), ("sensor_flicker", 0.045))
+        self.assertEqual(noise_fold.largest(dict(reversed(list(parts.items())))), ("sensor_flicker", 0.045))
+        self.assertEqual(noise_fold.largest({"a": 0.02, "b": 0.02})[0], "a")
+        for bad in ({}, {"a": float("nan")}, {"a": -0.01}, {"a": "0.02"}):
+            with self.assertRaises(noise_fold.NoiseError):
+                noise_fold.largest(bad)
+
+
+class Fold(unittest.TestCase):
+    """The bench's folding of written tables: ota1 in every phase, and flicker of dVEB alone."""
+
+    VE1, VE2 = 0.60, 0.6575
+    FLICKER = 1e-14
+    THERMAL = 4e-19
+    SENSOR = 1e-17
+
+    def write_run(self, folder):
+        quiet = {"onoise.r.rvcm": [1e-20] * len(SWEEP)}
+        sensor = [math.sqrt(value) for value in one_over_f(self.SENSOR)]
+        write_table(Path(folder) / "veb2.dat", quiet)
+        write_table(Path(folder) / "delta.dat", {**quiet, "onoise.q.xsensor.xq1.1overf": sensor})
+        for name in ("a", "b"):
+            write_table(Path(folder) / f"{name}.dat", {**quiet, "onoise.q.xsensor.xq1.1overf": [12 * value for value in sensor]})
+        ota1 = {"onoise.m.xdut.xota.xm1.1overf": [math.sqrt(value) for value in one_over_f(self.FLICKER)],
+                "onoise.m.xdut.xota.xm1.id": [math.sqrt(value) for value in one_pole(self.THERMAL)]}
+        for name in ("q1", "q2_bit0", "q2_bit1"):
+            write_table(Path(folder) / f"{name}.dat", ota1)
+
+    def test_known_flicker_and_names(self):
+        print("folding written tables: ota1's flicker chopped and held still, and dVEB's, in each band")
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder)
+            figures, largest = noise.fold(folder, self.VE1, self.VE2)
+        full_scale = noise_fold.ALPHA * (self.VE2 - self.VE1) + self.VE2
+        gain = noise_fold.FULL_SCALE / (2 * full_scale) * figures["kelvin_per_lsb"]
+        decade = math.log(noise_fold.SPREAD_HZ / 0.1)
+
+        # ota1 held still: phi1 and phi2 are separate runs, folded as two independent samples a cycle
+        expected = 2 * gain ** 2 * self.FLICKER * decade
+        added = figures["ota1_flicker_unchopped_0p1hz_rms_c"] ** 2 - figures["ota1_flicker_unchopped_rms_c"] ** 2
+        self.assertAlmostEqual(added / expected, 1, delta=0.005)
+        self.assertGreater(figures["ota1_flicker_unchopped_rms_c"], 3 * figures["ota1_flicker_unchopped_250hz_rms_c"])
+        self.assertAlmostEqual(figures["ota1_flicker_0p1hz_rms_c"] / figures["ota1_flicker_250hz_rms_c"], 1, delta=0.01)
+
+        # dVEB is sampled as +12 dVEB in phi1 and with the bit's sign in phi2
+        bits = noise_fold.loop_bits(figures["ideal_code"] / noise_fold.FULL_SCALE)
+        mu = sum(weight * bit for weight, bit in zip(noise_fold.WEIGHTS, bits)) / noise_fold.WEIGHT_SUM
+        expected = (gain * 12 * 2 * (1 - mu)) ** 2 * self.SENSOR * decade
+        added = figures["rms_0p1hz_c"] ** 2 - figures["rms_c"] ** 2
+        self.assertAlmostEqual(added / expected, 1, delta=0.005)
+        self.assertGreater(figures["rms_c"], figures["rms_250hz_c"])
+
+        # parts and names
+        self.assertAlmostEqual(figures["band_low_hz"], noise_fold.SPREAD_HZ)
+        self.assertGreater(figures["rms_unchopped_c"], 2 * figures["rms_c"])
+        self.assertAlmostEqual(figures["rms_c"] ** 2, figures["ota1_rms_c"] ** 2 + figures["ota1_flicker_rms_c"] ** 2
+                               + figures["sensor_flicker_rms_c"] ** 2, delta=1e-12)
+        self.assertEqual(figures["sensor_rms_c"], figures["sensor_flicker_rms_c"])
+        self.assertEqual(figures["sensor_thermal_rms_c"], 0.0)
+        self.assertEqual(largest, "ota1_thermal")
+        self.assertEqual(figures["largest_part_rms_c"], figures["ota1_rms_c"])
+
+    def test_missing_or_garbled_table_fails(self):
+        print("refusing a run folder with a table missing or garbled")
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder)
+            (Path(folder) / "q2_bit1.dat").unlink()
+            with self.assertRaises(OSError):
+                noise.fold(folder, self.VE1, self.VE2)
+            self.write_run(folder)
+            text = (Path(folder) / "delta.dat").read_text().split("\n")
+            text[7] = text[7].replace("e-20", "e-2O")
+            (Path(folder) / "delta.dat").write_text("\n".join(text))
+            with self.assertRaises(noise_fold.NoiseError):
+                noise.fold(folder, self.VE1, self.VE2)
+            self.write_run(folder)
+            with self.assertRaises(noise.conversion.MeasurementError):
+                noise.fold(folder, self.VE2, self.VE1)
 
 
 class Conversion(unittest.TestCase):

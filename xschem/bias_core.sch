@@ -171,9 +171,9 @@ C {lab_pin.sym} 1400 1610 0 1 {name=l54 sig_type=std_logic lab=VSS}
 N 1400 1560 1440 1560 {lab=VSS}
 C {lab_pin.sym} 1440 1560 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {4/0.15, as MS8} 1280 1620 0 0 0.2 0.2 {}
-T {Output: 34 + code units of the mirror, each bit's units switched at its drain by an NMOS gated by the bit} 60 1740 0 0 0.25 0.25 {}
+T {Output: 38 + code units of the mirror, each bit's units switched at its drain by an NMOS gated by the bit} 60 1740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2040 0 0 {name=MO0
-L=8 W=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=34 model=pfet_01v8 spiceprefix=X}
+L=8 W=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=38 model=pfet_01v8 spiceprefix=X}
 N 140 2070 140 2090 {lab=imaster}
 C {lab_pin.sym} 140 2090 0 1 {name=l56 sig_type=std_logic lab=imaster}
 N 100 2040 60 2040 {lab=gate_p}
@@ -182,7 +182,7 @@ N 140 2010 140 1990 {lab=VDD}
 C {lab_pin.sym} 140 1990 0 1 {name=l58 sig_type=std_logic lab=VDD}
 N 140 2040 180 2040 {lab=VDD}
 C {lab_pin.sym} 180 2040 0 1 {name=l59 sig_type=std_logic lab=VDD}
-T {34 units fixed, 202 nA of the 250 nA at code 8} 20 2100 0 0 0.2 0.2 {}
+T {38 units fixed, so code 0000 keeps 131 nA at ss, 0 C with the resistor's kit coefficient} 20 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 2040 0 0 {name=MO1
 L=8 W=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 560 2070 560 2090 {lab=out_1}
