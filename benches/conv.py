@@ -16,13 +16,17 @@ from measure import conversion, logic_power, trim  # noqa: E402
 
 RELEASE = 40e-6
 STOP = RELEASE + (3 + conversion.CYCLES + 2) * macro_deck.PERIOD
-LOGIC = ["clk", "pd", "rst_int", "valid", *[f"code{bit}" for bit in range(11)]]
-PROBES = {"x1p": "xanalog.xmod.x1p", "x1n": "xanalog.xmod.x1n", "e1": "xanalog.e1", "e2": "xanalog.e2",
-          "vcm": "xanalog.vcm", "sp": "xanalog.xmod.xint1.sp", "sn": "xanalog.xmod.xint1.sn",
-          "phi1": "xanalog.xmod.phi1", "phi2": "xanalog.xmod.phi2", **macro_deck.LATCH_PROBES}
-SAVES = [*LOGIC, *PROBES.values(), "i(vsupply)", "i(vlogic)"]
+LOGIC = ["clk", "pd", "valid", *[f"code{bit}" for bit in range(11)]]
+ANALOG = "xmacro.xanalog"
+MODULATOR = macro_deck.MODULATOR
+PROBES = {"x1p": f"{MODULATOR}.x1p", "x1n": f"{MODULATOR}.x1n", "e1": f"{ANALOG}.e1", "e2": f"{ANALOG}.e2",
+          "vcm": f"{ANALOG}.vcm", "sp": f"{MODULATOR}.xint1.sp", "sn": f"{MODULATOR}.xint1.sn",
+          "phi1": f"{MODULATOR}.phi1", "phi2": f"{MODULATOR}.phi2", "rst_int": "xmacro.rst_int",
+          **macro_deck.LATCH_PROBES, **macro_deck.SUPPLY_PROBES}
+EDGE_LOAD = "i(v.xmacro.xlogic.v_edge)"
+SAVES = [*LOGIC, *PROBES.values(), "i(vsupply)", macro_deck.SWITCH_CURRENT, EDGE_LOAD]
 LETS = {**{name: name for name in LOGIC}, **macro_deck.vectors(PROBES),
-        "supply": "-i(vsupply)", "logic": "-i(vlogic)"}
+        "supply": "-i(vsupply)", "switch": macro_deck.SWITCH_CURRENT, "edge_load": EDGE_LOAD}
 
 
 def progress(text):
@@ -44,10 +48,14 @@ def evaluate(workdir, vdd):
         raise conversion.MeasurementError(f"the logic wrote {code_out}, its bits give {expected} (D = {weighted})")
     progress(f"bits give D = {weighted}; the logic wrote code {code_out}")
 
-    # Analog power from the reset cycle to E130, the logic's from its own supply and OpenSTA
+    # Power from the reset cycle to E130. The switch carries the logic's output cells and the stand-in
+    # for the logic's own edges, whose place OpenSTA's estimate takes.
     start, stop = edges[0] - period, edges[conversion.CYCLES]
-    analog_uw = conversion.mean(table["time"], table["supply"], start, stop) * vdd * 1e6
-    cells_uw = conversion.mean(table["time"], table["logic"], start, stop) * vdd * 1e6
+    supply, switch, edge_load = (conversion.mean(table["time"], table[name], start, stop) * vdd * 1e6
+                                 for name in ("supply", "switch", "edge_load"))
+    analog_uw = supply - switch
+    cells_uw = switch - edge_load
+    droop = 1 - conversion.lowest(table, "vddl", start, stop) / vdd
     record = workdir / "logic_record.txt"
     record.write_text(f"period_ns {period * 1e9:.6f}\nfirst_edge_ns {edges[0] * 1e9:.6f}\n"
                       f"release_ns {RELEASE * 1e9:.6f}\nbits {' '.join(map(str, bits[:conversion.CYCLES + 1]))}\n")
@@ -71,6 +79,7 @@ def evaluate(workdir, vdd):
         if count:
             progress(f"{line} changed {count} times outside its window")
     return {"code": code_out, "x1_peak": x1_peak, "analog_uw": analog_uw, "cells_uw": cells_uw, "sta_uw": sta_uw,
+            "edge_uw": edge_load, "droop": droop,
             "ve1": ve1, "ve2": ve2, "excursion": excursion, "differential": differential,
             "e1_low": e1_low, "e2_low": e2_low, "changes": sum(changes.values())}
 
@@ -83,7 +92,8 @@ def main():
 
     # Trim at 1.8 V and 35 C, as a part is trimmed
     progress("searching the trim code at 1.8 V and 35 C")
-    code, _ = trim.find_trim_code(header, netlist, workdir)
+    search = trim.find_trim_code(header, netlist, workdir)
+    code = search[0]
     progress(f"trim code {code}")
 
     # Sensor point at this corner with that code, unloaded
@@ -96,9 +106,7 @@ def main():
     progress("block runs for the model's parameters")
     folder = workdir / "model"
     folder.mkdir(exist_ok=True)
-    params, info = model_blocks.measure(header, netlist, folder, vdd, temp)
-    if info["trim_code"] != code:
-        raise conversion.MeasurementError(f"the model's block runs chose trim code {info['trim_code']}, the bench {code}")
+    params, info = model_blocks.measure(header, netlist, folder, vdd, temp, search)
     params["res_tc1"], params["res_tc2"] = info["res_tc_sim"]
     model_blocks.write(folder / "model.params", params)
     [model_point] = model_run.convert(folder, folder / "model.params", [(temp, vdd)], code)
@@ -133,6 +141,8 @@ def main():
     print(f"analog_power_uw = {figures['analog_uw']:.3f}")
     print(f"logic_cells_power_uw = {figures['cells_uw']:.4f}")
     print(f"logic_sta_power_uw = {figures['sta_uw']:.4f}")
+    print(f"logic_edge_load_uw = {figures['edge_uw']:.4f}")
+    print(f"logic_supply_droop_pct = {figures['droop'] * 100:.3f}")
     print(f"power_uw = {figures['analog_uw'] + figures['cells_uw'] + figures['sta_uw']:.3f}")
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     progress(f"done in {(time.time() - started) / 60:.1f} minutes of wall time")

@@ -15,8 +15,13 @@ from measure import flow_reports  # noqa: E402
 DESIGN = "padtempadc_ctrl"
 CONFIG = ROOT / "flow" / "config.mk"
 REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
+EXTRACT_SCRIPT = ROOT / "flow" / "extract.tcl"
 SDC = ROOT / "flow" / "constraint.sdc"
-TOOLS = ("make", "yosys", "openroad", "klayout")
+TOOLS = ("make", "yosys", "openroad", "klayout", "magic", "ngspice")
+POWER_NET = "VDDL"
+GROUND_NET = "VSS"
+CELLS_NETLIST = f"{DESIGN}_cells.v"
+DECAP_HERTZ = 1e6
 CORES = "2"
 # The flow repairs at the first two; all four bound the range of 0 to 70 C
 TIMING_CORNERS = ("ss_n40C_1v60", "ff_100C_1v95", "ss_100C_1v60", "ff_n40C_1v95")
@@ -42,8 +47,15 @@ def environment(workdir):
         path = libraries / f"sky130_fd_sc_hd__{corner}.lib"
         if not path.is_file():
             raise FlowError(f"the Liberty {path} is missing")
+    kit = {"magicrc": Path(pdk_root, "sky130A/libs.tech/magic/sky130A.magicrc"),
+           "models": Path(pdk_root, "sky130A/libs.tech/combined/sky130.lib.spice"),
+           "cells": Path(pdk_root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")}
+    for path in kit.values():
+        if not path.is_file():
+            raise FlowError(f"the kit's {path} is missing")
     env = dict(os.environ, FLOW_LIBERTY_DIR=str(libraries), FLOW_CORNERS=" ".join(TIMING_CORNERS),
-               FLOW_LEAKAGE_CORNER=LEAKAGE_CORNER)
+               FLOW_LEAKAGE_CORNER=LEAKAGE_CORNER, FLOW_MAGICRC=str(kit["magicrc"]), FLOW_MODELS=str(kit["models"]),
+               FLOW_CELL_SPICE=str(kit["cells"]))
     home = workdir / "home"
     home.mkdir(parents=True, exist_ok=True)
     env.update(HOME=str(home), PDK_ROOT=pdk_root, FLOW_HOME=flow_home, NUM_CORES=CORES,
@@ -72,7 +84,7 @@ def run_flow(workdir, env):
 def run_report(workdir, env, results):
     """OpenSTA on the final database: slack at each corner and leakage at the hot fast corner."""
     env = dict(env, FLOW_DATABASE=str(results / "6_final.odb"), FLOW_SPEF=str(results / "6_final.spef"),
-               FLOW_SDC=str(SDC))
+               FLOW_SDC=str(SDC), FLOW_CELLS_NETLIST=str(workdir / CELLS_NETLIST))
     for key in ("FLOW_DATABASE", "FLOW_SPEF"):
         if not Path(env[key]).is_file():
             raise FlowError(f"{env[key]} is missing")
@@ -86,6 +98,65 @@ def run_report(workdir, env, results):
     if faults:
         raise FlowError("OpenSTA: " + "; ".join(line.strip() for line in faults[:5]))
     return report
+
+
+def check_supply(report):
+    """The block's one power net must be the switched supply and its one ground VSS, with no supply pin open."""
+    supply = flow_reports.supply_nets(report)
+    if list(supply["power"]) != [POWER_NET] or list(supply["ground"]) != [GROUND_NET]:
+        raise FlowError(f"the final design's supplies are {', '.join(supply['power']) or 'none'} and "
+                        f"{', '.join(supply['ground']) or 'none'}, not {POWER_NET} and {GROUND_NET}")
+    if supply["open"]:
+        raise FlowError(f"{supply['open']} supply pins of the final design are open")
+    return supply
+
+
+def wiring_capacitance(workdir, env, results):
+    """Capacitance in F between the supply and VSS in Magic's flat extraction of the final GDS."""
+    folder = workdir / "extract"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir()
+    gds = results / "6_final.gds"
+    if not gds.is_file():
+        raise FlowError(f"{gds} is missing")
+    env = dict(env, FLOW_GDS=str(gds), FLOW_DESIGN=DESIGN, FLOW_EXTRACT_DIR=str(folder))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", env["FLOW_MAGICRC"], str(EXTRACT_SCRIPT)]
+    done = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          errors="replace")
+    (folder / "magic.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise FlowError(f"Magic failed ({done.returncode}), see {folder / 'magic.log'}")
+    spice = flow_reports.read_report(folder / "block.spice")
+    return flow_reports.extracted_capacitance(spice, POWER_NET, GROUND_NET)
+
+
+def decap_capacitance(workdir, env, masters):
+    """Capacitance in F of each decap master from the kit's cell SPICE, by an AC run at tt, 1.8 V and 27 C."""
+    folder = workdir / "decap"
+    folder.mkdir(exist_ok=True)
+    ports = {}
+    for line in Path(env["FLOW_CELL_SPICE"]).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0] == ".subckt" and words[1] in masters:
+            ports[words[1]] = words[2:]
+    lines = ["decap cells of the routed block", f".lib {env['FLOW_MODELS']} tt", f".include {env['FLOW_CELL_SPICE']}",
+             ".temp 27"]
+    control = [".control", "set num_threads=1", f"ac lin 1 {DECAP_HERTZ:g} {DECAP_HERTZ:g}"]
+    for index, master in enumerate(sorted(masters)):
+        if sorted(ports.get(master, [])) != ["VGND", "VNB", "VPB", "VPWR"]:
+            raise FlowError(f"the kit's cell SPICE has no decap {master} with the four supply pins")
+        nodes = ["0" if port in ("VGND", "VNB") else f"supply{index}" for port in ports[master]]
+        lines += [f"v{index} supply{index} 0 dc 1.8 ac 1", f"x{index} {' '.join(nodes)} {master}"]
+        control += [f"let cap{index} = -imag(i(v{index})) / (2 * pi * {DECAP_HERTZ:g})",
+                    f"echo \"cap_{master} = $&cap{index}\""]
+    deck = folder / "decap.sp"
+    deck.write_text("\n".join(lines + control + [".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True,
+                          errors="replace")
+    (folder / "decap.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
+        raise FlowError(f"ngspice failed on the decap cells, see {folder / 'decap.log'}")
+    return flow_reports.decap_capacitance(done.stdout, masters)
 
 
 def main():
@@ -114,6 +185,9 @@ def main():
     # Slack and leakage
     print(f"flow: timing the final database at {', '.join(TIMING_CORNERS)}", file=sys.stderr, flush=True)
     report = run_report(workdir, env, results)
+    supply = check_supply(report)
+    print(f"flow: {POWER_NET} on {supply['power'][POWER_NET]} and {GROUND_NET} on {supply['ground'][GROUND_NET]} "
+          f"supply pins, none open", file=sys.stderr)
     slacks = flow_reports.worst_slacks(report, TIMING_CORNERS)
     setup_corner, setup = flow_reports.worst(slacks["setup"])
     hold_corner, hold = flow_reports.worst(slacks["hold"])
@@ -126,19 +200,34 @@ def main():
 
     # Cells of the final netlist
     cells, flip_flops = flow_reports.netlist_counts(read(results / "6_final.v"), DESIGN)
+    decaps = flow_reports.decap_counts(read(workdir / CELLS_NETLIST), DESIGN)
+    if not decaps:
+        raise FlowError("the final netlist holds no decap cells")
 
-    print(f"violations = {drc + antenna}")
-    print(f"drc_violations = {drc}")
-    print(f"antenna_violations = {antenna}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
+    # Capacitance of the switched supply to VSS
+    # A lower bound: Magic's wiring and well capacitance of the final GDS
+    # plus the decap cells' MOS capacitance, without the logic cells' own
+    # devices.
+    print("flow: extracting the final GDS with Magic", file=sys.stderr, flush=True)
+    wiring = wiring_capacitance(workdir, env, results)
+    each = decap_capacitance(workdir, env, decaps)
+    decap = sum(count * each[master] for master, count in decaps.items())
+    for master, count in sorted(decaps.items()):
+        print(f"flow: {count} {master} of {each[master] * 1e15:.2f} fF", file=sys.stderr)
+    print(f"flow: {POWER_NET} to {GROUND_NET}: wiring and wells {wiring * 1e12:.3f} pF from Magic, decap cells "
+          f"{decap * 1e12:.3f} pF from the kit's cell SPICE at tt, 1.8 V, 27 C", file=sys.stderr)
+
+    figures = [f"violations = {drc + antenna}", f"drc_violations = {drc}", f"antenna_violations = {antenna}",
+               f"setup_slack_ns = {setup:.4f}", f"hold_slack_ns = {hold:.4f}"]
     for check in ("setup", "hold"):
         for corner, value in slacks[check].items():
-            print(f"{check}_slack_{corner}_ns = {value:.4f}")
-    print(f"leakage_nw = {leakage:.1f}")
-    print(f"leakage_na = {leakage / LEAKAGE_VDD:.1f}")
-    print(f"cells = {cells}")
-    print(f"flip_flops = {flip_flops}")
+            figures.append(f"{check}_slack_{corner}_ns = {value:.4f}")
+    figures += [f"leakage_nw = {leakage:.1f}", f"leakage_na = {leakage / LEAKAGE_VDD:.1f}", f"cells = {cells}",
+                f"flip_flops = {flip_flops}", f"decap_cells = {sum(decaps.values())}",
+                f"supply_wiring_cap_pf = {wiring * 1e12:.4f}", f"supply_decap_cap_pf = {decap * 1e12:.4f}",
+                f"supply_cap_pf = {(wiring + decap) * 1e12:.4f}"]
+    print("\n".join(figures))
+    (workdir / "figures.txt").write_text("\n".join(figures) + "\n")
 
 
 if __name__ == "__main__":

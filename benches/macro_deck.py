@@ -20,10 +20,15 @@ OPTIONS = "method=gear reltol=1e-4 bypass=1"
 
 # Latched lines of phase_gen, and the nodes that tell when each latch may change
 LATCHED = [*[f"sel{k}" for k in range(13)], "chop", "rst"]
-LATCH_PROBES = {"bs": "bs", "phic": "xanalog.xmod.phic", "en": "xanalog.xmod.xphase.en",
-                "enb": "xanalog.xmod.xphase.enb", "hen": "xanalog.xmod.xphase.hen",
-                "henb": "xanalog.xmod.xphase.henb", "bsh": "xanalog.xmod.xphase.bsh",
-                **{line: f"xanalog.xmod.{line}" for line in LATCHED}}
+MODULATOR = "xmacro.xanalog.xmod"
+LATCH_PROBES = {"bs": "xmacro.bs", "phic": f"{MODULATOR}.phic", "en": f"{MODULATOR}.xphase.en",
+                "enb": f"{MODULATOR}.xphase.enb", "hen": f"{MODULATOR}.xphase.hen",
+                "henb": f"{MODULATOR}.xphase.henb", "bsh": f"{MODULATOR}.xphase.bsh",
+                **{line: f"{MODULATOR}.{line}" for line in LATCHED}}
+
+# The logic's switched supply, its reset and the current through the switch
+SUPPLY_PROBES = {"vddl": "xmacro.vddl", "lrst": "xmacro.lrst"}
+SWITCH_CURRENT = "@m.xmacro.xswitch.xmsw.msky130_fd_pr__pfet_01v8[id]"
 
 
 def vectors(probes):
@@ -32,24 +37,24 @@ def vectors(probes):
 
 
 def deck_lines(header, netlist, workdir, code, release, stop, saves, lets, table):
-    """Models, cells, the macro and its co-simulated logic, bench sources, and one transient.
+    """Models, cells, the macro with its co-simulated logic, bench sources, and one transient.
 
-    The supplies ramp from 0 V with pd high, the clock's first rising edge comes at FIRST_EDGE,
+    The supply ramps from 0 V with pd high, the clock's first rising edge comes at FIRST_EDGE,
     and pd falls at release. saves are the vectors kept, lets the vectors built from them,
-    and table the wrdata file that holds the lets.
+    and table the wrdata file that holds the lets. Every source starts at 0 V, so the run starts
+    from all nodes at 0 V (uic), which keeps the operating point at zero supply from placing
+    floating nodes at false levels.
     """
     logic = (ROOT / "spice/padtempadc_logic.spice").read_text().replace("$ROOT", str(ROOT))
     logic_copy = Path(workdir) / "padtempadc_logic.spice"
     logic_copy.write_text(logic)
-    sel = " ".join(f"sel{k}" for k in range(13))
     codes = " ".join(f"code{bit}" for bit in range(11))
     lines = ["* whole macro", *Path(header).read_text().split("\n"),
              f".include {netlist}",
-             f".include {ROOT / 'spice/padtempadc_analog.spice'}",
+             f".include {ROOT / 'spice/padtempadc.spice'}",
              f".include {logic_copy}", "",
-             "* supplies, the logic's own for its output cells",
-             f"vsupply VDD 0 pwl(0 0 {RAMP:g} {{vdd}})",
-             f"vlogic VDDL 0 pwl(0 0 {RAMP:g} {{vdd}})", "",
+             "* supply",
+             f"vsupply VDD 0 pwl(0 0 {RAMP:g} {{vdd}})", "",
              "* clock and power-down through a source resistance",
              f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
              f"{PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})",
@@ -61,13 +66,12 @@ def deck_lines(header, netlist, workdir, code, release, stop, saves, lets, table
         level = "{vdd}" if code >> bit & 1 else "0"
         lines += [f"vtrim{bit} trim{bit}_source 0 pwl(0 0 {RAMP:g} {level})",
                   f"rtrim{bit} trim{bit}_source trim{bit} {TRIM_OHMS}"]
-    lines += ["", "* macro and logic",
-              f"xanalog clk pd trim0 trim1 trim2 trim3 {sel} chop rst_int bs VDD 0 padtempadc_analog",
-              f"xlogic clk pd bs {sel} chop rst_int {codes} valid VDDL 0 padtempadc_logic vddl={{vdd}}", "",
+    lines += ["", "* macro with its logic",
+              f"xmacro clk pd trim0 trim1 trim2 trim3 {codes} valid VDD 0 padtempadc vlogic={{vdd}}", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves),
               f"option {OPTIONS}",
-              f"tran 10n {stop:.6e} 0 {STEP_MAX:g}",
+              f"tran 10n {stop:.6e} 0 {STEP_MAX:g} uic",
               *[f"let {name} = {value}" for name, value in lets.items() if name != value],
               f"wrdata {table} " + " ".join(lets),
               "rusage totcputime", ".endc", ".end"]

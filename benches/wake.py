@@ -14,9 +14,10 @@ from measure import conversion, trim, wake  # noqa: E402
 RELEASES = {"after_edge": macro_deck.FIRST_EDGE + macro_deck.PERIOD + 10e-9,
             "before_edge": macro_deck.FIRST_EDGE + 2 * macro_deck.PERIOD - 1e-6}
 AFTER_RELEASE = 6 * macro_deck.PERIOD
-MASTER = "@m.xanalog.xdist.xmni.msky130_fd_pr__nfet_01v8[id]"
-SAVES = ["pd", MASTER, *macro_deck.LATCH_PROBES.values()]
-LETS = {"master": MASTER, "pd": "pd", **macro_deck.vectors(macro_deck.LATCH_PROBES)}
+MASTER = "@m.xmacro.xanalog.xdist.xmni.msky130_fd_pr__nfet_01v8[id]"
+PROBES = {**macro_deck.LATCH_PROBES, **macro_deck.SUPPLY_PROBES}
+SAVES = ["pd", MASTER, *PROBES.values()]
+LETS = {"master": MASTER, "pd": "pd", **macro_deck.vectors(PROBES)}
 
 
 def main():

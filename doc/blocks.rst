@@ -143,9 +143,36 @@ Leaf cells
      - ``clk pd bs bsb sel_in0 … sel_in12 chop_in rst_in phi1 phi1b phi1d phi1db
        phi2 phi2b phi2d phi2db dsamp dsampb dmove dmoveb vsamp vsampb vmove
        vmoveb phic sel0 … sel12 selb0 … selb12 chop chopb rst rstb VDD VSS``
+   * - logic_switch
+     - ``pd vddl lrst VDD VSS``
+   * - logic_hold
+     - ``lrst sel0_l rst_int_l sel0 rst_int sel1 … sel12 chop code0 … code10
+       valid VDD VSS``
 
 The cells of the two integrators (ota1, cmfb1, sw_int1, cap_array1, int2_sc, ota2
 and cmfb2) are reached only through int1 and int2.
+
+Power domains
+-------------
+
+Everything but the logic runs from VDD. logic_switch connects VDD to the
+logic's supply ``vddl`` through a pfet_01v8 header of 400 um at L = 0.35 um, whose
+gate follows pd. While pd is high the header is off and ``vddl`` decays to
+what the logic's own leakage leaves.
+
+``lrst`` is the logic's reset, which padtempadc_ctrl takes on its ``pd`` pin.
+It rises with pd, and after a release it falls only once ``vddl`` has passed
+about half of VDD and a further delay of an RC on res_xhigh_po and MIM (about
+1 us) has run. The logic therefore comes out of reset on a full supply, and its
+own synchroniser and wait then start the first conversion as before.
+
+logic_hold keeps every line of the logic at the level that the logic gives in
+reset while ``lrst`` is high: ``sel0`` and ``rst_int`` high, the other ``sel``
+lines, ``chop``, ``code`` and ``valid`` low. A line held low is clamped by an
+NMOS on ``lrst`` where it leaves the logic, because the unpowered output cell's
+drain and well then sit near VSS and nothing conducts. A line held high can't
+be pulled up there without forward-biasing that drain into its well, so
+``sel0`` and ``rst_int`` pass a NOR with ``lrst`` and a driver on VDD.
 
 Bias currents
 -------------
@@ -200,6 +227,15 @@ SPICE levels
    * - padtempadc_analog
      - ``clk pd trim0 trim1 trim2 trim3 sel_in0 … sel_in12 chop_in rst_in bs
        VDD VSS``
+   * - padtempadc
+     - ``clk pd trim0 trim1 trim2 trim3 code0 … code10 valid VDD VSS``
+
+padtempadc instantiates ``padtempadc_logic`` with the ports ``clk pd bs sel0 …
+sel12 chop rst_int code0 … code10 valid VDDL VSS``. In a chip this is the
+hardened padtempadc_ctrl, whose power pin is the switched net ``vddl``. The
+benches define it: ``spice/padtempadc_logic.spice`` co-simulates the logic in
+Verilator behind kit output cells on ``vddl``, and the sleep bench holds
+``vddl`` at VSS.
 
 Each level instantiates its estimated wire loads from a file of its own
 (``spice/LEVEL_wires.spice``).

@@ -231,6 +231,19 @@ Master current in silicon
   rows will give the figure; a resistor with a smaller coefficient in
   bias_core, or a second trim point, is the repair to weigh then.
 
+Start-up at code 0000 with the resistor's own coefficient
+  Cause: ngspice drops res_xhigh_po's temperature coefficient, and with the
+  kit's (tc1 about -2,630 ppm/K at ss) the resistor rises 9.6% from 35 C to
+  0 C. The master current, about R to the power -1.03, then settled at
+  117.4 nA at ss, 0 C, 1.62 V and trim 0000 (``make silicon-resistor``, on
+  the working tree of this change before the fix), under the startup row's
+  125 nA, where the simulation without the coefficient gives 129.0 nA. Fix:
+  bias_core's fixed output mirror has 38 units in place of 34, which moves
+  the whole trim range up by about 12%. The same run on a copy with 38 units
+  gave 131.2 nA at code 0000, trimmed codes of 9 at ss and 3 at ff, steps of
+  at most 4.99%, bias_trim at most 2.61% and bias_trim_mismatch at most
+  2.77%.
+
 Kit devices repeated with m=
   The kit's own device instances in bias_core and bias_dist use m= for their
   repeated units (one drawn device, mismatch scaled as one device of m times the
@@ -433,17 +446,61 @@ res_xhigh_po makes no thermal noise
   resistors in a copy of the netlist, with a noiseless source cancelling its
   conductance, so the operating point is unchanged.
 
-ota1's flicker noise is hardly chopped
-  ota1's flicker noise crosses its thermal noise near 40 kHz in the
-  integration-phase network, above the chop rate of fclk/4, so the + - - +
-  chopper removes only about 8% of it. With ota1's thermal noise this puts the
-  estimate at 0.050 C at tt and 0.057 C at ff (noise bench, schematic with the
-  int1 core extracted), against the specification's 0.05 C stretch limit. A
-  larger input pair is the likely fix; it is not made, because the row is a
-  stretch row and a larger pair loads the summing node.
+Noise counted from the conversion rate
+  Cause: the folding counted noise from 1/Tconv (250 Hz), but the ramp filter
+  gathers its flicker noise almost wholly below that, which is the band that
+  the + - - + chopper moves up. Because every conversion starts from reset,
+  noise below 250 Hz does not cancel between readings. The figure from
+  250 Hz made the chopper look nearly idle (ota1's flicker 0.0271 C held still
+  against 0.0249 C chopped at tt). Fix: the row counts from 2.5 Hz, the lowest
+  frequency that the spread of 100 back-to-back readings sees, and prints the
+  totals from 0.1 Hz and 250 Hz and ota1's flicker held still beside it. Held
+  still, ota1's flicker is 0.140 C from 2.5 Hz at tt, against 0.025 C chopped.
+  The row then reads 0.067 C at tt, 0.063 C at ss and 0.070 C at ff (noise
+  bench on the working tree of this change, schematic with the int1 core
+  extracted), above the stretch limit of 0.05 C. The largest part is the PNPs'
+  own flicker at tt and ss (0.045 C) and ota1's thermal noise at ff
+  (0.042 C). Neither ota1 nor the sensor alone can meet the limit: with ota1's
+  parts at zero the rest is still 0.051 C at tt. The estimate that meets it
+  on paper takes 16 parallel PNPs at 1.5 times the emitter currents, a four
+  times larger ota1 input pair, and integrator capacitors twice as large with
+  ota1's current doubled, about 17 to 18 uW against the conversion power
+  row's 20 uW. It is not made, because the row is a stretch row and it
+  would redraw the int1 core.
 
 Logic
 -----
+
+Whole macro asleep at the logic's leakage
+  Cause: pd only reset padtempadc_ctrl, so its 688 cells leaked beside the
+  analog part's 5 nA. As transistors on the kit's cell SPICE the synthesised
+  netlist draws 137.8 nA at ff, 1.98 V, 70 C with pd high. Fix: logic_switch,
+  a pfet_01v8 header of 400 um at L = 0.35 um whose gate follows pd, feeds the
+  logic from VDD. The length is chosen for leakage, which is 0.4 pA/um at
+  ff, 70 C against 19 nA/um at L = 0.15 um. logic_hold keeps the logic's lines
+  at their reset levels, and the logic's reset is held until its supply has
+  passed half of VDD and an RC of about 2 us has run.
+
+Output holds that slowed the whole-macro runs
+  Cause: the first logic_hold put a NAND or NOR and a driver on every one of
+  the 27 lines, 164 devices, and with the switch and the code lines' output
+  cells the wake deck's load time rose from 44 to 64 s on one release at tt
+  (72 to 104 s of analysis, the same 240 us run). Fix: the 25 lines held low
+  are clamped by one NMOS each where they leave the logic, which is safe
+  because the unpowered output cell's drain and well then sit near VSS. Only
+  sel0 and rst_int, held high, keep a NOR and a driver, since a pull-up there
+  would forward-bias the unpowered cell's drain into its well. The result
+  lines take no output cells in the benches, because only the bench reads
+  them.
+
+Logic supply sized for the worst clock edge
+  The switched supply holds 29.2 pF (the routed block's wiring and wells by
+  Magic and 757 decap cells, a lower bound), and the logic's worst cycle draws
+  5.7 pC (cycle E31 of the recorded conversion, OpenSTA's internal and
+  switching energy at tt over 1.8 V). With all of it drawn at the rising edge
+  through an inverter pair as fast as a clkbuf_16, a 400 um header keeps the
+  supply within 2.4 to 2.8% of VDD (switch bench at each corner, schematic),
+  against the 5% that the logic_supply_droop row allows.
 
 Logic leakage above the review's estimate
   The synthesised padtempadc_ctrl (57 flip-flops, 548 cells) leaks

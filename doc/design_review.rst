@@ -68,13 +68,14 @@ First review (DR1 to DR14)
      - serious
      - The logic is kept small (57 flip-flops, 548 cells synthesised, 688
        hardened); xor3 and xnor3 cells
-       are kept out of synthesis for their leakage. Its leakage is reported
-       beside the analog row; gating the logic's supply is a later mode.
-     - The flow bench prints the hardened logic's leakage with pd high:
-       7.23 uW at ff_100C_1v95, 3.71 uA at 1.95 V (OpenSTA on the routed
-       netlist with its extracted parasitics, an upper bound at 100 C), about
-       ten times the review's estimate. The datasheet and README quote it
-       beside powerdown_current.
+       are kept out of synthesis for their leakage. Since R14 a header switch
+       cuts the logic's supply while pd is high.
+     - The sleep bench holds the switch's drain at VSS and counts the whole
+       macro's current with pd high (row macro_sleep_current, at most 100 nA
+       at every corner). The flow bench still prints OpenSTA's leakage of the
+       hardened logic at ff_100C_1v95, and ``make logic-leakage`` runs the
+       routed netlist on the kit's cell SPICE at ff, 70 C with and without the
+       switch.
    * - DR6
      - A trim search at each point's own supply picks a code that no part has.
      - serious
@@ -275,3 +276,70 @@ Review of the macro converting at typical
        three of ten events a cycle, and device bypass cuts the load time.
      - README CPU table from the CI run; still over the 20-minute aim
        (pending, conv_cpu_time).
+
+Third review (R10 to R15)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R10
+     - The noise figure counted from 250 Hz, below which the ramp filter
+       gathers the flicker noise that the chopper moves up, so the text
+       understated what chopping does.
+     - minor
+     - The figure counts from 2.5 Hz, the lowest frequency that the spread of
+       100 back-to-back readings sees, with the 0.1 Hz and 250 Hz figures and
+       ota1's flicker part chopped and held still beside it.
+     - Noise bench at every corner (stretch row noise, an estimate from
+       .noise); the folding's band edges have known-answer tests.
+   * - R11
+     - temperature_error at tt is mostly the code's rounding, and its one
+       strong input, the kit's coefficient of res_xhigh_po, is not checked.
+     - minor
+     - The model bench prints the error of the unrounded code beside the row.
+       ``make accuracy-sensitivity`` replays the model at tt and ss with the
+       coefficient at 0, 0.8 and 1.2 times and IE2/IE1 1% high and low.
+     - Model bench (error_unrounded_c); the target's recorded run in the
+       README.
+   * - R12
+     - Every transistor bench runs the reference without the resistor's
+       temperature coefficient, so start-up at ss, 0 C, trim 0000 falls under
+       the startup row's 125 nA in silicon.
+     - serious
+     - bias_core's fixed output mirror grows from 34 to 38 units, which keeps
+       code 0000 above 125 nA at ss, 0 C with the kit's coefficient and
+       leaves every trim row met.
+     - ``make silicon-resistor`` (outside CI) replaces each res_xhigh_po body
+       by a resistor of its 35 C value with the kit's tc1 and tc2 and runs
+       startup, trim and wake at 0 C and 70 C at both supply ends.
+   * - R13
+     - The crossing ff at 70 C and 1.62 V was never run.
+     - minor
+     - Added to ``make crossings``.
+     - ``make crossings``; its run is in the README.
+   * - R14
+     - The logic stays powered with pd high, so the whole macro sleeps at
+       about 30 times its analog current, above 100 nA at its fast corner.
+     - serious
+     - A header switch (logic_switch) cuts the logic's supply while pd is
+       high, logic_hold keeps the logic's lines at their reset levels from
+       VDD, and the logic's reset is held until its supply is up.
+     - Sleep bench at every corner with the switch's drain at VSS (row
+       macro_sleep_current); wake bench (rows wake and logic_supply_ready);
+       conv bench (row logic_supply_droop); the planted fault
+       logic_switch_gate_polarity; ``make logic-leakage`` outside CI.
+   * - R15
+     - CI needs about 198 CPU minutes, near CI's limit on a 2-core machine.
+     - serious
+     - Not fixed here. The trim search now runs once in each bench and its
+       code is passed on to the block runs.
+     - README CPU table from the CI run; conv_cpu_time stays on the pending
+       list.
+

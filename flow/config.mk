@@ -29,6 +29,16 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
+# Switched supply
+# The block's power net is VDDL, which the header switch cuts in power-down.
+# Decap cells fill the empty rows so that VDDL holds its own charge at each
+# clock edge, with fill_1 and fill_2 for the gaps under three sites.
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+export PWR_NETS_VOLTAGES = VDDL 1.8
+export GND_NETS_VOLTAGES = VSS 0.0
+export FILL_CELLS = sky130_fd_sc_hd__decap_12 sky130_fd_sc_hd__decap_8 sky130_fd_sc_hd__decap_6 \
+  sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__decap_3 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1
+
 # Floorplan and placement
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1

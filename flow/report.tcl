@@ -17,6 +17,38 @@ foreach corner $corners {
   read_spef -corner $corner $::env(FLOW_SPEF)
 }
 
+# Supply nets, with the instance supply pins on each and those left open
+puts "report: supply"
+set open_pins 0
+foreach net [[ord::get_db_block] getNets] {
+  set type [$net getSigType]
+  if { $type == "POWER" || $type == "GROUND" } {
+    puts "net [$net getName] $type [llength [$net getITerms]]"
+  }
+}
+foreach inst [[ord::get_db_block] getInsts] {
+  foreach pin [$inst getITerms] {
+    set type [[$pin getMTerm] getSigType]
+    if { ($type == "POWER" || $type == "GROUND") && [$pin getNet] == "NULL" } {
+      incr open_pins
+    }
+  }
+}
+puts "open $open_pins"
+
+# Netlist of every cell with devices, antenna diodes and decaps included
+# Fill and tap cells are left out, as they hold no devices and the Liberty
+# has no fill cells.
+set empty_masters {}
+foreach lib [[ord::get_db] getLibs] {
+  foreach master [$lib getMasters] {
+    if { [regexp {__(fill|tapvpwrvgnd)_} [$master getName]] } {
+      lappend empty_masters [$master getName]
+    }
+  }
+}
+write_verilog -remove_cells $empty_masters $::env(FLOW_CELLS_NETLIST)
+
 # Check the constraints and the annotation
 puts "report: check_setup"
 check_setup -verbose -unconstrained_endpoints -loops -generated_clocks

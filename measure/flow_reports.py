@@ -8,6 +8,10 @@ from measure import logic_power
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 FLIP_FLOP = re.compile(r"sky130_fd_sc_hd__s?e?df\w*_\d+$")
+DECAP = re.compile(r"sky130_fd_sc_hd__decap_\d+$")
+PHYSICAL = re.compile(r"sky130_fd_sc_hd__(decap|fill|tap\w*|diode)_\d+$")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+               "a": 1e-18}
 KEYWORDS = {"input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1", "tri"}
 
 
@@ -125,15 +129,15 @@ def report_faults(report):
     return errors + warnings
 
 
-def netlist_counts(netlist, module="padtempadc_ctrl"):
-    """Cells and flip-flops of a flat gate-level netlist."""
+def masters(netlist, module="padtempadc_ctrl"):
+    """Count of each cell master in a flat gate-level netlist."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", netlist, flags=re.S)
     match = re.search(rf"\bmodule\s+{module}\b(.*?)\bendmodule\b", text, re.S)
     if not match:
         raise ValueError(f"netlist: no module {module}")
     body = match[1]
     statements = [statement.strip() for statement in body.split(";")]
-    cells = flip_flops = 0
+    counts = {}
     for statement in statements[1:]:
         if not statement:
             continue
@@ -143,12 +147,99 @@ def netlist_counts(netlist, module="padtempadc_ctrl"):
         instance = re.match(r"^(sky130_fd_sc_hd__\w+)\s+(\\\S+|[A-Za-z_]\w*)\s*\(", statement)
         if not instance:
             raise ValueError(f"netlist: cannot read the statement {statement[:60]!r}")
-        cells += 1
-        if FLIP_FLOP.match(instance[1]):
-            flip_flops += 1
-    if cells == 0:
+        counts[instance[1]] = counts.get(instance[1], 0) + 1
+    if not counts:
         raise ValueError(f"netlist: module {module} holds no cells")
+    return counts
+
+
+def netlist_counts(netlist, module="padtempadc_ctrl"):
+    """Logic cells and flip-flops of a flat gate-level netlist, leaving out decap, fill, tap and diode cells."""
+    counts = masters(netlist, module)
+    cells = sum(count for master, count in counts.items() if not PHYSICAL.match(master))
+    flip_flops = sum(count for master, count in counts.items() if FLIP_FLOP.match(master))
+    if cells == 0:
+        raise ValueError(f"netlist: module {module} holds no logic cells")
     return cells, flip_flops
+
+
+def decap_counts(netlist, module="padtempadc_ctrl"):
+    """Count of each decap master in a flat gate-level netlist."""
+    return {master: count for master, count in masters(netlist, module).items() if DECAP.match(master)}
+
+
+def supply_nets(report):
+    """Power and ground nets of the 'supply' section, with the count of supply pins left open.
+
+    Returns {"power": {net: pins}, "ground": {net: pins}, "open": count}.
+    """
+    sections = _sections(report)
+    if "supply" not in sections:
+        raise ValueError("timing report: no section 'supply'")
+    found = {"power": {}, "ground": {}}
+    open_pins = None
+    for line in sections["supply"].splitlines():
+        if not line.strip():
+            continue
+        net = re.match(r"^net (\S+) (POWER|GROUND) (\d+)$", line.strip())
+        count = re.match(r"^open (\d+)$", line.strip())
+        if net:
+            kind = net[2].lower()
+            if net[1] in found[kind]:
+                raise ValueError(f"supply report: {net[1]} appears twice")
+            found[kind][net[1]] = int(net[3])
+        elif count and open_pins is None:
+            open_pins = int(count[1])
+        else:
+            raise ValueError(f"supply report: cannot read the line {line.strip()!r}")
+    if open_pins is None:
+        raise ValueError("supply report: no count of open supply pins")
+    found["open"] = open_pins
+    return found
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, such as 2.457p or 0.21f."""
+    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SPICE_SCALE.get(match[2] or "", 1)
+
+
+def extracted_capacitance(spice, net, other):
+    """Capacitance in F between two nets of a flat Magic extraction, summed over every capacitor that joins them."""
+    total = 0.0
+    found = 0
+    names = set()
+    for line in spice.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "XCxc":
+            continue
+        names.update(words[1:-1])
+        if words[0][0] in "Cc" and len(words) >= 4 and {words[1], words[2]} == {net, other}:
+            total += spice_number(words[3])
+            found += 1
+    for name in (net, other):
+        if name not in names:
+            raise ValueError(f"extraction: no net {name}")
+    if found == 0:
+        raise ValueError(f"extraction: no capacitor between {net} and {other}")
+    if total <= 0:
+        raise ValueError(f"extraction: the capacitance between {net} and {other} is {total:g} F, not positive")
+    return total
+
+
+def decap_capacitance(output, masters):
+    """Capacitance in F of each decap master, from the 'cap_MASTER = value' lines of the ngspice run."""
+    found = {}
+    for master in masters:
+        values = re.findall(rf"(?m)^cap_{re.escape(master)} = ({NUMBER})\s*$", output)
+        if len(values) != 1:
+            raise ValueError(f"decap run: {len(values)} values for {master}, not one")
+        found[master] = float(values[0])
+        if not found[master] > 0:
+            raise ValueError(f"decap run: {master} has {found[master]:g} F, not a positive capacitance")
+    return found
 
 
 def flow_metrics(text):

@@ -175,20 +175,10 @@ def _run(command, folder, log):
     return done.stdout + done.stderr
 
 
-def measure(record_path, netlist=NETLIST, liberty=LIBERTY, folder=None):
-    """Re-simulate the synthesised netlist over the record's conversion and return report_power's groups in uW."""
-    for tool in ("iverilog", "vvp", "sta"):
-        _need(tool)
-    for name, path in (("netlist", netlist), ("Liberty", liberty)):
-        if not os.path.isfile(path):
-            raise FileNotFoundError(f"the {name} {path} is missing")
-    record = read_record(record_path)
-    folder = os.path.abspath(folder or tempfile.mkdtemp(prefix="logic_power_"))
-    os.makedirs(folder, exist_ok=True)
+def simulate(record, netlist, folder):
+    """Replay the record on the netlist with the kit's functional cell models; the rebased VCD's path."""
     bench = os.path.join(folder, f"{BENCH}.v")
     start, stop = write_bench(record, bench)
-
-    # Simulate on the kit's functional cell models
     models = os.path.join(CELLS, "verilog")
     _run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", f"{BENCH}.vvp",
           os.path.join(models, "primitives.v"), os.path.join(models, "sky130_fd_sc_hd.v"),
@@ -198,25 +188,185 @@ def measure(record_path, netlist=NETLIST, liberty=LIBERTY, folder=None):
     if not os.path.isfile(vcd):
         raise RuntimeError("the simulation wrote no VCD")
     rebase_vcd(vcd, start, stop)
+    return vcd
+
+
+def _design_script(record, liberty, netlist, spef):
+    lines = [f"read_liberty {liberty}", f"read_verilog {os.path.abspath(netlist)}", "link_design padtempadc_ctrl",
+             f"create_clock -name clk -period {record['period_ns']:.6f} [get_ports clk]"]
+    if spef:
+        lines.append(f"read_spef {os.path.abspath(spef)}")
+    return "\n".join(lines) + "\n"
+
+
+def _prepare(record_path, netlist, liberty, spef, folder, prefix):
+    for tool in ("iverilog", "vvp", "sta"):
+        _need(tool)
+    for name, path in (("netlist", netlist), ("Liberty", liberty), ("SPEF", spef)):
+        if path is not None and not os.path.isfile(path):
+            raise FileNotFoundError(f"the {name} {path} is missing")
+    record = read_record(record_path)
+    folder = os.path.abspath(folder or tempfile.mkdtemp(prefix=prefix))
+    os.makedirs(folder, exist_ok=True)
+    return record, folder
+
+
+def _check_sta(output, folder, log):
+    annotated = re.findall(r"Annotated (\d+) pin activities", output)
+    if not annotated or min(int(count) for count in annotated) == 0:
+        raise RuntimeError(f"OpenSTA annotated no activity, see {folder}/{log}")
+    if re.search(r"(?m)^(Error|\[ERROR)", output):
+        raise RuntimeError(f"OpenSTA reported an error, see {folder}/{log}")
+
+
+def measure(record_path, netlist=NETLIST, liberty=LIBERTY, folder=None, spef=None):
+    """Re-simulate the netlist over the record's conversion and return report_power's groups in uW."""
+    record, folder = _prepare(record_path, netlist, liberty, spef, folder, "logic_power_")
+    vcd = simulate(record, netlist, folder)
 
     # Estimate power with OpenSTA
     script = os.path.join(folder, "power.tcl")
     with open(script, "w") as file:
-        file.write(f"""read_liberty {liberty}
-read_verilog {os.path.abspath(netlist)}
-link_design padtempadc_ctrl
-create_clock -name clk -period {record["period_ns"]:.6f} [get_ports clk]
-read_vcd -scope {BENCH}/dut {vcd}
-report_power
-exit
-""")
+        file.write(_design_script(record, liberty, netlist, spef))
+        file.write(f"read_vcd -scope {BENCH}/dut {vcd}\nreport_power\nexit\n")
     output = _run(["sta", "-no_init", "-no_splash", "-exit", script], folder, "sta.log")
-    annotated = re.search(r"Annotated (\d+) pin activities", output)
-    if not annotated or int(annotated[1]) == 0:
-        raise RuntimeError(f"OpenSTA annotated no activity from {vcd}")
-    if re.search(r"(?m)^(Error|\[ERROR)", output):
-        raise RuntimeError(f"OpenSTA reported an error, see {folder}/sta.log")
+    _check_sta(output, folder, "sta.log")
     return parse_report(output)
+
+
+def _value_lines(lines):
+    """Value changes of VCD body lines as (id, text), skipping keywords."""
+    for line in lines:
+        line = line.strip()
+        if not line or line.startswith("$"):
+            continue
+        if line[0] in "01xzXZ":
+            yield line[1:], line
+        elif line[0] in "bBrR":
+            parts = line.split()
+            if len(parts) != 2:
+                raise RuntimeError(f"VCD: cannot read the change {line!r}")
+            yield parts[1], line
+        else:
+            raise RuntimeError(f"VCD: cannot read the line {line!r}")
+
+
+def split_vcd(path, period_ns, count, folder):
+    """Cut a rebased VCD into count windows of one period, each a VCD of its own that starts from the values
+    held at its start. Returns the paths in time order.
+
+    A change that falls exactly on a window boundary raises, because it would
+    belong to neither window's activity.
+    """
+    with open(path) as file:
+        text = file.read()
+    head, marker, body = text.partition("$enddefinitions $end")
+    match = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", head)
+    if not marker or not match:
+        raise RuntimeError(f"{path} holds no VCD definitions and timescale")
+    ticks_per_ns = 1 / (float(match[1]) * {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1, "ps": 1e-3, "fs": 1e-6}[match[2]])
+    period = period_ns * ticks_per_ns
+    if period < 2:
+        raise RuntimeError(f"{path}: a period of {period_ns} ns is under two ticks")
+
+    # Group the changes by time stamp
+    stamps = []
+    for line in body.split("\n"):
+        if line.startswith("#"):
+            stamps.append((int(line[1:]), []))
+        elif line.strip() and not (not stamps and line.lstrip().startswith("$")):
+            if not stamps:
+                raise RuntimeError(f"{path}: a change before the first time stamp")
+            stamps[-1][1].append(line)
+    if not stamps or stamps[0][0] != 0:
+        raise RuntimeError(f"{path} does not start at time 0")
+    if stamps[-1][0] < round(count * period):
+        raise RuntimeError(f"{path} ends at {stamps[-1][0]} ticks, before the {count} windows end")
+
+    # Write each window from the values held at its start
+    state = {}
+    paths = []
+    index = 0
+    for window in range(count):
+        start, stop = round(window * period), round((window + 1) * period)
+        opening = dict(state)
+        changes = []
+        while index < len(stamps) and stamps[index][0] < stop:
+            time, lines = stamps[index]
+            values = list(_value_lines(lines))
+            if time == start and window > 0 and values:
+                raise RuntimeError(f"{path}: a change at {time} ticks, on the boundary of window {window}")
+            if time == start:
+                opening.update(values)
+            elif values:
+                changes.append(f"#{time - start}")
+                changes += [line for _, line in values]
+            state.update(values)
+            index += 1
+        if not opening:
+            raise RuntimeError(f"{path} holds no values at time 0")
+        window_path = os.path.join(folder, f"cycle_{window:03d}.vcd")
+        with open(window_path, "w") as file:
+            file.write(head + marker + "\n#0\n$dumpvars\n" + "\n".join(opening.values()) + "\n$end\n")
+            file.write("\n".join(changes + [f"#{stop - start}"]) + "\n")
+        paths.append(window_path)
+    return paths
+
+
+def cycle_energies(record_path, netlist=NETLIST, liberty=LIBERTY, folder=None, spef=None):
+    """Dynamic energy of each clock cycle of the record's conversion in pJ, with the whole conversion's groups.
+
+    Cycle k runs from half a period before E_k to half a period after it, so
+    it holds the falling edge before E_k and E_k itself. Its energy is
+    report_power's internal plus switching power over that window times the
+    period. Returns {"conversion": groups, "cycles": [{part: pJ}, ...]}.
+    """
+    record, folder = _prepare(record_path, netlist, liberty, spef, folder, "logic_cycles_")
+    vcd = simulate(record, netlist, folder)
+    windows = os.path.join(folder, "cycles")
+    os.makedirs(windows, exist_ok=True)
+    paths = split_vcd(vcd, record["period_ns"], EDGES, windows)
+
+    # One OpenSTA session, the whole conversion first
+    script = os.path.join(folder, "cycles.tcl")
+    with open(script, "w") as file:
+        file.write(_design_script(record, liberty, netlist, spef))
+        for name, path in [("conversion", vcd)] + [(f"cycle {index}", path) for index, path in enumerate(paths)]:
+            file.write(f"read_vcd -scope {BENCH}/dut {path}\nputs \"power: {name}\"\nreport_power -digits 6\n")
+        file.write("exit\n")
+    output = _run(["sta", "-no_init", "-no_splash", "-exit", script], folder, "cycles.log")
+    _check_sta(output, folder, "cycles.log")
+
+    # Energy of each window
+    parts = re.split(r"(?m)^power: (.+)$", output)
+    sections = dict(zip(parts[1::2], parts[2::2]))
+    if "conversion" not in sections:
+        raise RuntimeError(f"OpenSTA gave no power of the conversion, see {folder}/cycles.log")
+    conversion = parse_report(sections["conversion"])
+    cycles = []
+    for index in range(EDGES):
+        name = f"cycle {index}"
+        if name not in sections:
+            raise RuntimeError(f"OpenSTA gave no power of {name}, see {folder}/cycles.log")
+        total = parse_report(sections[name])["Total"]
+        energy = {part: total[part] * record["period_ns"] * 1e-3 for part in ("internal", "switching")}
+        energy["dynamic"] = energy["internal"] + energy["switching"]
+        cycles.append(energy)
+
+    # The cycles must add up to the conversion
+    whole = (conversion["Total"]["internal"] + conversion["Total"]["switching"]) * record["period_ns"] * EDGES * 1e-3
+    summed = sum(cycle["dynamic"] for cycle in cycles)
+    if not abs(summed - whole) <= 0.02 * whole:
+        raise RuntimeError(f"the cycles add up to {summed:.4g} pJ, the conversion to {whole:.4g} pJ")
+    return {"conversion": conversion, "cycles": cycles}
+
+
+def worst_cycle(cycles):
+    """Index and energies of the cycle with the most dynamic energy."""
+    if not cycles:
+        raise ValueError("no cycles")
+    index = max(range(len(cycles)), key=lambda position: cycles[position]["dynamic"])
+    return index, cycles[index]
 
 
 def logic_power(record_path, netlist=NETLIST, liberty=LIBERTY, folder=None):

@@ -10,6 +10,7 @@ STARTED = 0.5
 BAND = 0.02
 FINAL_WINDOW = 20e-6
 CASES = ("after_edge", "before_edge")
+SUPPLY_READY = 0.95
 
 
 def ready_time(table, release, vdd):
@@ -37,22 +38,45 @@ def ready_time(table, release, vdd):
     return start - release
 
 
+def supply_margin(table, release, vdd):
+    """Seconds from the logic's switched supply first reaching 95% of vdd to the fall of the logic's reset.
+
+    Both are taken after the release. The margin is negative where the reset lets go first.
+    """
+    time = table["time"]
+    rises = [t for t in conversion.crossings(time, table["vddl"], SUPPLY_READY * vdd, True) if t > release]
+    if not rises:
+        raise conversion.MeasurementError("the logic's supply never reaches 95% of VDD after the release")
+    falls = [t for t in conversion.crossings(time, table["lrst"], vdd / 2, False) if t > release]
+    if not falls:
+        raise conversion.MeasurementError("the logic's reset never falls after the release")
+    return falls[0] - rises[0]
+
+
 def main(folder):
-    """Print the later of the two releases' ready times in us; print nothing if either is not ready."""
+    """Print the later of the two releases' ready times in us, and the least margin of the logic's supply
+    before its reset lets go; print no ready time if either release is not ready."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     times = []
+    margins = []
     for case in CASES:
-        table = conversion.read_table(os.path.join(folder, f"wake_{case}.txt"), ["master", "rst", "pd"])
+        table = conversion.read_table(os.path.join(folder, f"wake_{case}.txt"), ["master", "rst", "pd", "vddl", "lrst"])
         releases = conversion.crossings(table["time"], table["pd"], vdd / 2, False)
         if len(releases) != 1:
             raise conversion.MeasurementError(f"{case}: pd falls {len(releases)} times, not once")
+        margin = supply_margin(table, releases[0], vdd)
+        print(f"wake: {case}: the logic's supply reaches 95% {margin * 1e6:.3f} us before its reset falls",
+              file=sys.stderr)
+        margins.append(margin)
         ready = ready_time(table, releases[0], vdd)
         if ready is None:
             print(f"wake: {case}: the bias is not within 2% before the first integration", file=sys.stderr)
-            return
-        print(f"wake: {case}: first integration {ready * 1e6:.2f} us after the release", file=sys.stderr)
+        else:
+            print(f"wake: {case}: first integration {ready * 1e6:.2f} us after the release", file=sys.stderr)
         times.append(ready)
-    print(f"ready_us = {max(times) * 1e6:.3f}")
+    print(f"logic_supply_margin_us = {min(margins) * 1e6:.4f}")
+    if None not in times:
+        print(f"ready_us = {max(times) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -35,8 +35,22 @@ x_sel12 sel12_l VSS VSS VDDL VDDL sel12 sky130_fd_sc_hd__buf_2
 x_chop chop_l VSS VSS VDDL VDDL chop sky130_fd_sc_hd__buf_2
 x_rst_int rst_int_l VSS VSS VDDL VDDL rst_int sky130_fd_sc_hd__buf_2
 
-* Result lines, which only the bench reads
+* Result lines, which only the bench reads after the output holds
 a_result [code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d code9_d code10_d valid_d]
 + [%vd(code0 VSS) %vd(code1 VSS) %vd(code2 VSS) %vd(code3 VSS) %vd(code4 VSS) %vd(code5 VSS) %vd(code6 VSS) %vd(code7 VSS) %vd(code8 VSS) %vd(code9 VSS) %vd(code10 VSS) %vd(valid VSS)] logic_drive
 
+* Switched supply of the hardened logic: the capacitance that the flow's block
+* holds on it, and the charge of its worst clock cycle, which Verilator's logic
+* does not draw, taken at each rising edge through an inverter pair as fast
+* as the kit's clkbuf_16
+c_supply VDDL VSS {logic_supply_cap}
+v_edge VDDL edge_supply 0
+x_edge_p1 edge_b clk edge_supply edge_supply sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+x_edge_n1 edge_b clk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x_edge_p2 edge edge_b edge_supply edge_supply sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+x_edge_n2 edge edge_b VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+c_edge edge VSS {logic_edge_charge/1.8}
+
 .ends padtempadc_logic
+
+.include $ROOT/spice/logic_supply.spice

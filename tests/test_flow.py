@@ -1,10 +1,15 @@
 """Tests of the flow report readers"""
 
 import os
+import sys
 import tempfile
 import unittest
 
 from measure import flow_reports
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import flow  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -169,6 +174,108 @@ class Netlist(unittest.TestCase):
             with self.subTest(name):
                 with self.assertRaises(ValueError):
                     flow_reports.netlist_counts(garbled_text)
+
+
+class Cells(unittest.TestCase):
+    def test_decaps_are_not_logic_cells(self):
+        print("flow reports: decap and diode cells apart from the logic")
+        text = case("flow_cells.v")
+        self.assertEqual(flow_reports.netlist_counts(text), (4, 1))
+        self.assertEqual(flow_reports.decap_counts(text), {"sky130_fd_sc_hd__decap_3": 1})
+        doubled = text.replace("endmodule", " sky130_fd_sc_hd__decap_12 FILLER_0_1 ();\n"
+                                            " sky130_fd_sc_hd__decap_12 FILLER_0_2 ();\nendmodule")
+        self.assertEqual(flow_reports.decap_counts(doubled),
+                         {"sky130_fd_sc_hd__decap_3": 1, "sky130_fd_sc_hd__decap_12": 2})
+        self.assertEqual(flow_reports.netlist_counts(doubled), (4, 1))
+
+    def test_netlist_of_decaps_alone_fails(self):
+        text = "module padtempadc_ctrl (a);\n input a;\n sky130_fd_sc_hd__decap_3 FILLER_0_0 ();\nendmodule\n"
+        with self.assertRaises(ValueError):
+            flow_reports.netlist_counts(text)
+
+
+class Supply(unittest.TestCase):
+    def test_switched_supply(self):
+        print("flow reports: supply nets")
+        supply = flow_reports.supply_nets(case("flow_supply.txt"))
+        self.assertEqual(supply, {"power": {"VDDL": 3694}, "ground": {"VSS": 3694}, "open": 0})
+        self.assertEqual(flow.check_supply(case("flow_supply.txt"))["power"], {"VDDL": 3694})
+
+    def test_other_supplies_fail_the_bench(self):
+        text = case("flow_supply.txt")
+        for name, garbled in {
+            "always-on supply": text.replace("VDDL", "VDD"),
+            "two power nets": text.replace("net VSS", "net VDD POWER 12\nnet VSS"),
+            "no ground": text.replace("net VSS GROUND 3694\n", ""),
+            "open pins": text.replace("open 0", "open 4"),
+        }.items():
+            with self.subTest(name):
+                with self.assertRaises(flow.FlowError):
+                    flow.check_supply(garbled)
+
+    def test_garbled_supply_section_fails(self):
+        text = case("flow_supply.txt")
+        for name, garbled in {
+            "no section": text.replace("report: supply", "report: power"),
+            "count not a number": text.replace("POWER 3694", "POWER many"),
+            "no open count": text.replace("open 0\n", ""),
+            "net twice": text.replace("open 0", "net VDDL POWER 1\nopen 0"),
+        }.items():
+            with self.subTest(name):
+                with self.assertRaises(ValueError):
+                    flow_reports.supply_nets(garbled)
+
+
+class Capacitance(unittest.TestCase):
+    def test_spice_numbers(self):
+        for text, value in (("2.457p", 2.457e-12), ("0.59438f", 0.59438e-15), ("1.5meg", 1.5e6), ("3", 3.0),
+                            ("4.2e-3u", 4.2e-9), ("-1.07467p", -1.07467e-12)):
+            with self.subTest(text):
+                self.assertAlmostEqual(flow_reports.spice_number(text), value, delta=abs(value) * 1e-9)
+        for text in ("", "p", "1.2.3p", "fast"):
+            with self.subTest(text):
+                with self.assertRaises(ValueError):
+                    flow_reports.spice_number(text)
+
+    def test_supply_capacitance_in_both_orders(self):
+        print("flow reports: extracted supply capacitance")
+        spice = case("flow_extract.spice")
+        self.assertAlmostEqual(flow_reports.extracted_capacitance(spice, "VDDL", "VSS"), 2.5e-12, delta=1e-18)
+        self.assertAlmostEqual(flow_reports.extracted_capacitance(spice, "VSS", "VDDL"), 2.5e-12, delta=1e-18)
+        self.assertAlmostEqual(flow_reports.extracted_capacitance(spice, "clk", "VSS"), 6.49455e-15, delta=1e-21)
+
+    def test_missing_or_wrong_capacitance_fails(self):
+        spice = case("flow_extract.spice")
+        for name, garbled, nets in (
+            ("no such net", spice, ("VDD", "VSS")),
+            ("no capacitor between", spice, ("bs", "clk")),
+            ("value garbled", spice.replace("2.457p", "2.457q"), ("VDDL", "VSS")),
+            ("negative", spice.replace("2.457p", "-2.457p"), ("VDDL", "VSS")),
+            ("empty", "", ("VDDL", "VSS")),
+        ):
+            with self.subTest(name):
+                with self.assertRaises(ValueError):
+                    flow_reports.extracted_capacitance(garbled, *nets)
+
+    def test_decap_capacitance(self):
+        print("flow reports: decap capacitance")
+        text = case("flow_decap.log")
+        masters = ["sky130_fd_sc_hd__decap_3", "sky130_fd_sc_hd__decap_12"]
+        found = flow_reports.decap_capacitance(text, masters)
+        self.assertAlmostEqual(found["sky130_fd_sc_hd__decap_3"], 6.7667e-15, delta=1e-20)
+        self.assertAlmostEqual(found["sky130_fd_sc_hd__decap_12"], 5.16882e-14, delta=1e-19)
+
+    def test_missing_or_wrong_decap_fails(self):
+        text = case("flow_decap.log")
+        for name, garbled, masters in (
+            ("master not run", text, ["sky130_fd_sc_hd__decap_10"]),
+            ("negative", text.replace("= 6.7667E-15", "= -6.7667E-15"), ["sky130_fd_sc_hd__decap_3"]),
+            ("garbled", text.replace("= 6.7667E-15", "= nan"), ["sky130_fd_sc_hd__decap_3"]),
+            ("twice", text + "cap_sky130_fd_sc_hd__decap_3 = 1e-15\n", ["sky130_fd_sc_hd__decap_3"]),
+        ):
+            with self.subTest(name):
+                with self.assertRaises(ValueError):
+                    flow_reports.decap_capacitance(garbled, masters)
 
 
 class Metrics(unittest.TestCase):

@@ -49,6 +49,39 @@ class Wake(unittest.TestCase):
             wake.ready_time(table, 10e-6, VDD)
 
 
+def supply_table(ready, release_reset, end=10e-6):
+    """The logic's supply ramps from 0 at 1 us to VDD at ready; its reset falls at release_reset."""
+    points = []
+    for t in sorted({0, 1e-6, ready, release_reset - 1e-9, release_reset + 1e-9, end}):
+        vddl = 0.0 if t <= 1e-6 else VDD * min(1.0, (t - 1e-6) / (ready - 1e-6))
+        lrst = VDD if t < release_reset else 0.0
+        points.append((t, {"vddl": vddl, "lrst": lrst}))
+    return step_table(points)
+
+
+class SupplyMargin(unittest.TestCase):
+    def test_known_margin(self):
+        # 95% of a ramp from 1 us to 2 us is reached at 1.95 us; the reset falls at 3 us
+        table = supply_table(ready=2e-6, release_reset=3e-6)
+        self.assertAlmostEqual(wake.supply_margin(table, 0.5e-6, VDD), 1.05e-6, delta=2e-9)
+
+    def test_reset_first_gives_a_negative_margin(self):
+        table = supply_table(ready=4e-6, release_reset=2e-6)
+        self.assertAlmostEqual(wake.supply_margin(table, 0.5e-6, VDD), 2e-6 - 3.85e-6, delta=2e-9)
+
+    def test_supply_that_stays_low_fails(self):
+        table = supply_table(ready=2e-6, release_reset=3e-6)
+        table["vddl"] = [0.9 * value for value in table["vddl"]]
+        with self.assertRaises(conversion.MeasurementError):
+            wake.supply_margin(table, 0.5e-6, VDD)
+
+    def test_reset_that_stays_high_fails(self):
+        table = supply_table(ready=2e-6, release_reset=3e-6)
+        table["lrst"] = [VDD] * len(table["lrst"])
+        with self.assertRaises(conversion.MeasurementError):
+            wake.supply_margin(table, 0.5e-6, VDD)
+
+
 class Powerdown(unittest.TestCase):
     def test_settled_mean(self):
         time = [index * 1e-5 for index in range(221)]
