@@ -457,11 +457,12 @@ Noise counted from the conversion rate
   totals from 0.1 Hz and 250 Hz and ota1's flicker held still beside it. Held
   still, ota1's flicker is 0.140 C from 2.5 Hz at tt, against 0.025 C chopped.
   The row then reads 0.067 C at tt, 0.063 C at ss and 0.070 C at ff (noise
-  bench on the working tree of this change, schematic with the int1 core
-  extracted), above the stretch limit of 0.05 C. The largest part is the PNPs'
+  bench, CI run of commit d7a92ed, schematic with the int1 core extracted, an
+  estimate from .noise), above the stretch limit of 0.05 C. The largest part is the PNPs'
   own flicker at tt and ss (0.045 C) and ota1's thermal noise at ff
   (0.042 C). Neither ota1 nor the sensor alone can meet the limit: with ota1's
-  parts at zero the rest is still 0.051 C at tt. The estimate that meets it
+  parts at zero the rest is still 0.051 C at tt (the same bench's parts on the
+  working tree before commit bf56860). The estimate that meets it
   on paper takes 16 parallel PNPs at 1.5 times the emitter currents, a four
   times larger ota1 input pair, and integrator capacitors twice as large with
   ota1's current doubled, about 17 to 18 uW against the conversion power
@@ -479,7 +480,10 @@ Whole macro asleep at the logic's leakage
   logic from VDD. The length is chosen for leakage, which is 0.4 pA/um at
   ff, 70 C against 19 nA/um at L = 0.15 um. logic_hold keeps the logic's lines
   at their reset levels, and the logic's reset is held until its supply has
-  passed half of VDD and an RC of about 2 us has run.
+  passed half of VDD and an RC of about 2 us has run. In the CI run of commit
+  d7a92ed the whole macro then draws 2.38 (tt), 1.93 (ss) and 5.22 nA (ff)
+  with pd high (sleep bench, schematic), and the supply reaches 95% of VDD
+  0.78 to 1.40 us before the logic's reset lets go (wake bench).
 
 Output holds that slowed the whole-macro runs
   Cause: the first logic_hold put a NAND or NOR and a driver on every one of
@@ -491,7 +495,11 @@ Output holds that slowed the whole-macro runs
   sel0 and rst_int, held high, keep a NOR and a driver, since a pull-up there
   would forward-bias the unpowered cell's drain into its well. The result
   lines take no output cells in the benches, because only the bench reads
-  them.
+  them. This is not enough: the conversion still takes 69.4 to 75.8 CPU
+  minutes in the CI run of commit d7a92ed, against 39.3 to 41.1 in that of
+  commit 845f37c, and the cause of the rest was not measured in this change.
+  The reset hold's slow RC edge, the edge load's fast current pulse at every
+  clock edge and the start from 0 V are the candidates to time first.
 
 Logic supply sized for the worst clock edge
   The switched supply holds 29.2 pF (the routed block's wiring and wells by
@@ -499,8 +507,9 @@ Logic supply sized for the worst clock edge
   5.7 pC (cycle E31 of the recorded conversion, OpenSTA's internal and
   switching energy at tt over 1.8 V). With all of it drawn at the rising edge
   through an inverter pair as fast as a clkbuf_16, a 400 um header keeps the
-  supply within 2.4 to 2.8% of VDD (switch bench at each corner, schematic),
-  against the 5% that the logic_supply_droop row allows.
+  supply within 2.72% (tt), 2.40% (ss) and 2.85% (ff) of VDD through a
+  conversion (row logic_supply_droop, conv bench, CI run of commit d7a92ed,
+  schematic), against the 5% that the row allows.
 
 Logic leakage above the review's estimate
   The synthesised padtempadc_ctrl (57 flip-flops, 548 cells) leaks

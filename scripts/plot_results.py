@@ -6,7 +6,8 @@ It writes into doc/plots:
     model_code.png     the model's code against temperature at the three corners and supplies
     model_error.png    the model's error after the one-point trim, corners and mismatch samples
     conversion_tt.png  x1, bs and rst_int of the transistor conversion at tt (conv bench)
-    wake_tt.png        master current, pd and rst_int after a pd release at tt (wake bench)
+    wake_tt.png        master current, pd, the logic's supply and reset and rst_int after a pd release at tt
+                       (wake bench)
 """
 
 import sys
@@ -108,7 +109,8 @@ def plot_conversion(folder, out):
 
 
 def plot_wake(folder, out):
-    table = conversion.read_table(folder / "wake" / "tt_1v80_27C" / "wake_after_edge.txt", ["master", "pd", "rst"])
+    table = conversion.read_table(folder / "wake" / "tt_1v80_27C" / "wake_after_edge.txt",
+                                  ["master", "pd", "rst", "vddl", "lrst"])
     time_us = [t * 1e6 for t in table["time"]]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 3.6), sharex=True)
     master = [value * 1e9 for value in table["master"]]
@@ -118,6 +120,8 @@ def plot_wake(folder, out):
     top.set_ylabel("master (nA)")
     top.grid(True, linewidth=0.3)
     bottom.plot(time_us, table["pd"], linewidth=0.8, label="pd")
+    bottom.plot(time_us, table["vddl"], linewidth=0.8, label="vddl, the logic's supply")
+    bottom.plot(time_us, table["lrst"], linewidth=0.8, label="lrst, the logic's reset")
     bottom.plot(time_us, table["rst"], linewidth=0.8, label="rst_int at int1")
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")

@@ -7,7 +7,9 @@ give ΔVEB and VEB2, and the first integrator takes 12·ΔVEB when the bitstream
 and −VEB2 when it is 1, on 13 unit capacitors per side with a rotating DEM pointer.
 The code is 2048·μ with μ = 12ΔVEB/(12ΔVEB+VEB2), about 0.33 C per LSB. A conversion
 is one reset cycle and 130 cycles of a 32.768 kHz clock (4.0 ms), and a single pd
-pin powers the macro down. The first integrator is chopped around ota1.
+pin powers the macro down. The first integrator is chopped around ota1. While pd
+is high a header switch also cuts the logic's supply, so the whole macro sleeps
+at a few nanoamps.
 
 ```
    trim[3:0]   pd                                           clk
@@ -25,9 +27,14 @@ pin powers the macro down. The first integrator is chopped around ota1.
  +--------------------------------+    +-------------------+    +------------+
         ^ sel[12:0] chop rst_int                                        |
  +----------------------------------------------------------------------v---+
- | padtempadc_ctrl (SystemVerilog): wake wait, reset cycle, 130-cycle count, |
- | DEM pointer, chop, cascade-of-integrators filter, code[10:0], valid       |
+ | padtempadc_ctrl (SystemVerilog) on vddl: wake wait, reset cycle, 130-cycle |
+ | count, DEM pointer, chop, cascade-of-integrators filter, code[10:0], valid |
  +---------------------------------------------------------------------------+
+        ^ vddl, lrst                         | its lines
+ +------+-----------------------+   +--------v-------------------------------+
+ | logic_switch: header on pd,  |   | logic_hold: lines at their reset levels |
+ | reset held until vddl is up  |   | while lrst is high                     |
+ +------------------------------+   +----------------------------------------+
 ```
 
 ## Results
@@ -38,49 +45,49 @@ layouts, and every bench that holds them simulates their extraction
 with the kit's models, junction areas and the estimated wire loads of `spice/`,
 so signoff reports each row as met on the schematic. Unless a row says
 otherwise, the figures are from the run of .ci/run on a clean clone of commit
-de22735, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
-"int1 core extracted" marks the rows whose bench holds the three drawn cells.
-The rows of the agreement, the model, the logic bench, the noise estimate and
-the flow come from the run of .ci/run on a clean clone of commit 845f37c, which
-gave the same figures as de22735 for every earlier row. signoff reports the
-model rows as met "on the schematic", because the model's block runs are
-schematic (with the int1 core extracted); the figures themselves are the
-model's.
+d7a92ed, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V,
+70 C). "int1 core extracted" marks the rows whose bench holds the three drawn
+cells. signoff reports the model rows as met "on the schematic", because the
+model's block runs are schematic (with the int1 core extracted); the figures
+themselves are the model's.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| conversion_tt | at most 2 LSB | 0.39 LSB (code 990, ideal 990.38) | conv | schematic, int1 core extracted |
-| conversion | at most 3 LSB | tt 0.39, ss 0.44 (907 against 906.56), ff 0.10 (1123 against 1122.90) | conv | schematic, int1 core extracted |
-| conversion_power | at most 20 uW | 12.47 uW at tt: analog 12.27, logic output cells 0.0017, logic by OpenSTA 0.190 (an estimate) | conv | schematic, int1 core extracted, OpenSTA |
-| powerdown_current | at most 100 nA | 5.07 nA at ff | pd | schematic, int1 core extracted |
-| wake | at most 100 us | 91.8 (ff) to 92.0 us (ss) | wake | schematic, int1 core extracted |
-| bias_trim | within 4% | worst 2.21% (ff, 1.98 V) | trim | schematic |
-| bias_trim_mismatch | within 4% | worst 3.27% (ss, 1.62 V, sample 2) | trim | schematic |
-| ota1_phase_margin | at least 55 deg | 74.5 (ff) to 77.1 deg (ss); the row asks for extraction, and the bench's bias, sensor, sw_int1 and int2_sc are not drawn yet | ota1 | schematic, int1 core extracted |
+| conversion_tt | at most 2 LSB | 0.45 LSB (code 990, ideal 990.45) | conv | schematic, int1 core extracted |
+| conversion | at most 3 LSB | tt 0.45, ss 0.30 (907 against 906.71), ff 0.20 (1123 against 1122.80) | conv | schematic, int1 core extracted |
+| conversion_power | at most 20 uW | 12.39 uW at tt: analog with the always-on cells 12.198, logic output cells 0.0037, logic by OpenSTA 0.189 (an estimate) | conv | schematic, int1 core extracted, OpenSTA |
+| powerdown_current | at most 100 nA | 5.11 nA at ff | pd | schematic, int1 core extracted |
+| wake | at most 100 us | 91.80 (ff) to 93.03 us (ss) | wake | schematic, int1 core extracted |
+| bias_trim | within 4% | worst 2.62% (ff, 1.98 V) | trim | schematic |
+| bias_trim_mismatch | within 4% | worst 2.86% (ff, 1.98 V, sample 3) | trim | schematic |
+| ota1_phase_margin | at least 55 deg | 74.4 (ff) to 77.1 deg (ss); the row asks for extraction, and the bench's bias, sensor, sw_int1 and int2_sc are not drawn yet | ota1 | schematic, int1 core extracted |
 | ota1_cm_phase_margin | at least 45 deg | 82.2 to 83.5 deg | ota1 | schematic, int1 core extracted |
 | ota2_phase_margin | at least 55 deg | 79.6 to 81.5 deg | ota2 | schematic |
 | ota2_cm_phase_margin | at least 45 deg | 71.3 to 73.5 deg | ota2 | schematic |
-| startup | at least 125 nA | 191.7 (ss) to 327.0 nA (ff) | startup | schematic |
+| startup | at least 125 nA | 209.9 (ss) to 358.1 nA (ff), at trim code 8 | startup | schematic |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL and synthesised netlist in Icarus |
-| ota1_gain (project) | at least 75 dB | 84.1 to 86.5 dB | ota1 | schematic, int1 core extracted |
+| ota1_gain (project) | at least 75 dB | 84.0 to 86.6 dB | ota1 | schematic, int1 core extracted |
 | int1_chop_offset (project) | at most 1 LSB | 0.17 and 0.27 LSB for two mismatch samples | int1_chop | schematic, int1 core extracted |
 | control_order (project) | at least 20 ns | 63.8 (ff) to 137.2 ns (ss) | phase_gen | schematic, int1 core extracted |
 | conv_latch_changes (project) | 0 | 0 at every corner | conv | schematic, int1 core extracted |
 | wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic, int1 core extracted |
-| summing_excursion (project) | at most 140 mV | tt 99.9, ss 111.9, ff 87.2 | conv | schematic, int1 core extracted |
+| summing_excursion (project) | at most 140 mV | tt 99.2, ss 111.8, ff 87.2 | conv | schematic, int1 core extracted |
 | bus_decode (project) | at most 0.2 V | 3.7 to 10.3 mV | bus_decode | schematic |
-| trim_step (project) | at most 8% | 5.17% (ss) to 5.18% (ff) | trim | schematic |
+| trim_step (project) | at most 8% | 4.98% (ss) to 4.99% (ff) | trim | schematic |
 | trim_monotonic (project) | 1 | 1 at every corner | trim | schematic |
-| bias_room (project) | at least 0 mV | 65 (ff) to 90.1 mV | trim | schematic |
-| agreement | at most 3 LSB | 0 LSB at every corner: model codes 990, 907 and 1123 (2048·μ of 990.38, 906.53 and 1122.92) against the transistors' 990, 907 and 1123 | conv | schematic, int1 core extracted, against the model |
-| temperature_error | within 2.0 C | tt 0.44, ss 0.54, ff 0.50 C over 0 to 70 C and 1.62 to 1.98 V | model | model |
-| temperature_error_mismatch | within 2.0 C | 0.33 to 0.67 C over 8 samples at tt (sample 1 the worst) | model | model |
+| bias_room (project) | at least 0 mV | 64.9 (ff) to 89.9 mV | trim | schematic |
+| macro_sleep_current (project) | at most 100 nA | tt 2.38, ss 1.93, ff 5.22 nA | sleep | schematic, int1 core extracted |
+| logic_supply_droop (project) | at most 5% | tt 2.72, ss 2.40, ff 2.85% | conv | schematic, int1 core extracted, with the logic's load from the flow and OpenSTA |
+| logic_supply_ready (project) | at least 0 us | 0.78 (ff) to 1.40 us (ss) | wake | schematic, int1 core extracted |
+| agreement | at most 3 LSB | 0 LSB at every corner: model codes 990, 907 and 1123 against the transistors' 990, 907 and 1123 | conv | schematic, int1 core extracted, against the model |
+| temperature_error | within 2.0 C | tt 0.50, ss 0.46, ff 0.50 C over 0 to 70 C and 1.62 to 1.98 V; unrounded 0.11, 0.37 and 0.40 C | model | model |
+| temperature_error_mismatch | within 2.0 C | 0.27 to 0.84 C over 8 samples at tt (sample 1 the worst) | model | model |
 | logic_bench | 0 failures | 0, around the RTL and around the synthesised netlist | logic | model with RTL and netlist in Icarus |
 | flow_violations | 0 | 0 (routing 0, antenna 0) | flow | extracted layout of the hardened logic |
-| flow_setup_slack | at least 0 ns | 95.79 ns (ss_n40C_1v60; 98.55 to 98.63 at ff) | flow | extracted layout of the hardened logic |
-| flow_hold_slack | at least 0 ns | 0.124 ns (ff_n40C_1v95; 0.137 at ff_100C_1v95) | flow | extracted layout of the hardened logic |
-| temperature_error_1c (stretch) | within 1.0 C | 0.54 C (ss), met | model | model |
-| noise (stretch) | at most 0.05 C | tt 0.0500, ss 0.0443, ff 0.0569 C (missed at ff; a stretch row gates nothing) | noise | estimate from .noise, schematic, int1 core extracted |
+| flow_setup_slack | at least 0 ns | 95.79 ns (ss_n40C_1v60) | flow | extracted layout of the hardened logic |
+| flow_hold_slack | at least 0 ns | 0.124 ns (ff_n40C_1v95) | flow | extracted layout of the hardened logic |
+| temperature_error_1c (stretch) | within 1.0 C | 0.50 C (tt), met | model | model |
+| noise (stretch) | at most 0.05 C | tt 0.0667, ss 0.0627, ff 0.0695 C from 2.5 Hz, missed at every corner (a stretch row gates nothing) | noise | estimate from .noise, schematic, int1 core extracted |
 
 The trim bench also prints the temperature coefficient of res_xhigh_po as
 ngspice simulates it (-0.4 ppm/K) beside the kit's (about -2,480 ppm/K at tt);
@@ -106,16 +113,13 @@ map) that LVS catches.
 The pictures are drawn by `scripts/plot_layout.py` from the GDS that `make
 layout` writes.
 
-In each conversion x1 peaks at 0.41 V (tt and ss) and 0.38 V (ff), and the
+In each conversion x1 peaks at 0.39 V (tt), 0.37 V (ss) and 0.36 V (ff), and the
 comparator's bs, the held decision and the latched controls change only in their
 windows. The ideal code is taken from the emitter voltages that the array
 sampled at the end of each phi1. It lies within 0.05 LSB of the ideal code of
-the unloaded sensor, because each emitter line carries 4 pF. Beside the analog
-power-down current, note the logic's leakage with pd high: 7.23 uW at
-ff_100C_1v95, 3.71 uA at 1.95 V, from OpenSTA on the routed netlist with its
-extracted parasitics (flow bench). It is an upper bound, because the kit's fast
-Liberty is at 100 C and the macro's range ends at 70 C, and it is far above the
-analog part's 5 nA (DR5); gating the logic's supply is a later mode.
+the unloaded sensor, because each emitter line carries 4 pF. With pd high the
+whole macro draws at most 5.22 nA (ff), of which the analog part is 5.11 nA;
+the logic is behind its switch (see Sleep below).
 
 ![Transistor conversion at tt](doc/plots/conversion_tt.png)
 
@@ -124,7 +128,7 @@ analog part's 5 nA (DR5); gating the logic's supply is a later mode.
 The datasheet, `doc/datasheet.md`, holds the pins, timing, calibration and the
 curves. Its plots are drawn by `scripts/plot_results.py` from a whole sign-off
 run's results, and its results table is written by `scripts/datasheet_table.py`
-from that run's `spec/table.md`; both come from the CI run of commit 845f37c.
+from that run's `spec/table.md`; both come from the CI run of commit d7a92ed.
 
 ### Model
 
@@ -156,40 +160,152 @@ the chopper held still in a copy moves it by 49 LSB; an ideal parameter set
 gives exactly the code of an ideal second-order loop in both simulators; a
 missing, garbled or incomplete parameter file fails.
 
-### Noise and the hardened logic
+### Sleep and the switched logic supply
+
+While pd is high, logic_switch (a pfet_01v8 header of 400 um at L = 0.35 um)
+cuts VDD from the logic's supply vddl, and logic_hold keeps each line of the
+logic at its reset level from VDD (sel0 and rst_int high, every other line
+low). After a release, lrst, the logic's reset, is held until vddl has passed
+half of VDD and an RC of about 2 us on res_xhigh_po and MIM has run, so the logic
+leaves reset on a full supply and its own synchroniser then takes over. The
+flow hardens padtempadc_ctrl with its power pins on VDDL and fills its empty
+rows with 757 decap cells. The flow bench prints the switched supply's
+capacitance, 29.2 pF, a lower bound made of Magic's extraction of the routed
+block (2.46 pF of wiring and wells) and the decap cells' MOS capacitance
+(26.8 pF). `scripts/logic_supply.py` (`make logic-supply`) splits the recorded
+conversion into its 131 cycles and asks OpenSTA for each cycle's energy on the
+routed netlist. The worst, cycle E31 with the counter's carries, is 10.3 pJ,
+5.70 pC at 1.8 V. It writes both figures to `spice/logic_supply.spice`, and
+the benches' stand-in for the logic draws that charge at every rising edge of
+clk through an inverter pair as fast as a clkbuf_16, onto that capacitance.
+
+The sleep bench runs the whole macro with pd high at every corner and holds the
+switch's drain at VSS, where its leakage is largest, so it bounds what any
+state of the unpowered logic could draw through it. `make logic-leakage`,
+outside CI, runs the routed netlist (688 cells and the 757 decaps, one antenna
+diode) on the kit's cell SPICE at ff, 1.98 V, 70 C with pd high and clk low,
+from an operating point checked against a transient from 0 V. Its run on the
+hardened logic and the logic_switch that commit d7a92ed holds, each case about
+30 minutes and 7 to 8 GB:
+
+| Case | Current from VDD |
+|---|---|
+| Logic straight on VDD | 35.8 nA (37.0 nA by the transient) |
+| Logic behind logic_switch, pd high | 0.090 nA, vddl settles at 3.2 mV |
+
+The design review's run of the synthesised netlist gave 137.8 nA at the same
+corner. On a flip-flop and two inverters alone the kit's older model files
+under `libs.tech/ngspice` leak 5.5 times more than the combined models that
+signoff and this target load, which may explain the difference. It was not
+checked further.
+
+### Noise
 
 The noise bench estimates the rms temperature noise of one conversion from
 .noise, because ngspice has no periodic noise analysis. It runs the sensor
 lines and int1 in each phase with the switches held by DC levels, and
 `measure/noise_fold.py` carries each spectrum through the sampling instants and
-the decimation filter from 250 Hz up. res_xhigh_po makes no noise in ngspice
-(0.026 of a plain resistor's density), so the bench adds an equivalent noise
-current across each of bias_core's resistors. ota1's thermal noise is the
-largest part (0.029 to 0.042 C), and the chopper removes only about 8% of
-ota1's flicker noise. Counted from 0.1 Hz, the pnp flicker noise raises the
-total to about 0.075 C.
+the decimation filter. The row counts noise from 2.5 Hz, the lowest frequency
+that the spread of 100 back-to-back readings sees, because every conversion
+starts from reset and noise below the conversion rate does not cancel between
+readings. The bench prints the totals from 0.1 Hz and from 250 Hz beside it.
+res_xhigh_po makes no noise in ngspice (0.026 of a plain resistor's density),
+so the bench adds an equivalent noise current across each of bias_core's
+resistors.
+
+| Figure (C rms) | tt | ss | ff |
+|---|---|---|---|
+| rms_c, from 2.5 Hz (the row) | 0.0667 | 0.0627 | 0.0695 |
+| from 0.1 Hz | 0.0778 | 0.0745 | 0.0784 |
+| from 250 Hz | 0.0500 | 0.0443 | 0.0569 |
+| ota1's flicker, chopped | 0.0249 | 0.0235 | 0.0265 |
+| ota1's flicker, chopper held still, from 2.5 Hz | 0.140 | 0.137 | 0.146 |
+| the same from 0.1 Hz / from 250 Hz | 0.566 / 0.0271 | 0.501 / 0.0257 | 0.657 / 0.0287 |
+| largest part | PNP flicker, 0.0448 | PNP flicker, 0.0448 | ota1 thermal, 0.0415 |
+
+(noise bench, an estimate from .noise, schematic with the int1 core extracted,
+CI run of commit d7a92ed)
+
+The + - - + chopper does its work below the conversion rate. With the chopper
+working, ota1's flicker part is the same from 0.1, 2.5 or 250 Hz. Held still,
+it grows almost sixfold from 2.5 Hz and more than twentyfold from 0.1 Hz, while
+from 250 Hz it differs by only 9%, so a figure counted from the conversion rate
+makes the chopper look idle. The stretch row is missed at every
+corner. The largest part is the PNPs' own flicker noise at tt and ss and
+ota1's thermal noise at ff, and neither block alone can meet 0.05 C. The design
+notes give what would.
+
+### The hardened logic
 
 `make flow` (the flow bench) takes padtempadc_ctrl through the stock OpenROAD
 flow on sky130hd with sky130_fd_sc_hd. The flow repairs timing at ss_n40C_1v60
 and ff_100C_1v95 with a 5% derate, and the bench times the extracted layout
 again at those two corners and at ss_100C_1v60 and ff_n40C_1v95, the four
 Liberty corners that bracket 0 to 70 C. The routed block has 688 cells, 57 of
-them flip-flops, on a die of 131.5 by 131.5 um. Its setup slack is set by the
-100 ns budget that the SDC gives sel, chop and rst_int.
+them flip-flops, and 757 decap cells on a die of 131.5 by 131.5 um. Its setup
+slack is set by the 100 ns budget that the SDC gives sel, chop and rst_int. The
+bench fails unless the block's only power net is VDDL.
+
+### Outside CI
 
 The reference is also started at the lowest and highest trim codes by
-`make bias-startup-codes` (startup bench, schematic, supply ramp from 0 V), which
-is outside CI. Its run on commit e7a70b3 gave these master currents after the
-ramp, the same as before the emitter lines were decoupled:
+`make bias-startup-codes` (startup bench, schematic, supply ramp from 0 V).
+Its run on commit d7a92ed, with 38 fixed units in bias_core's output mirror,
+gave these master currents after the ramp:
 
 | Corner | trim 0000 | trim 1111 |
 |---|---|---|
-| tt, 1.8 V, 27 C | 163.7 nA | 343.4 nA |
-| ss, 1.62 V, 0 C | 129.0 nA | 271.2 nA |
-| ff, 1.98 V, 70 C | 220.3 nA | 461.9 nA |
+| tt, 1.8 V, 27 C | 182.9 nA | 371.4 nA |
+| ss, 1.62 V, 0 C | 144.2 nA | 293.3 nA |
+| ff, 1.98 V, 70 C | 246.2 nA | 499.5 nA |
 
-All six start, above the startup row's 125 nA; the ss corner at code 0000 has
-the least room.
+All six start, above the startup row's 125 nA.
+
+`make silicon-resistor` runs the reference with res_xhigh_po's temperature
+coefficient, which ngspice drops. It copies every cell that holds the resistor
+(bias_core, vcm_gen, the comparator, phase_gen's delay and logic_switch) with
+each body replaced by a plain resistor of its 35 C value that carries the
+kit's tc1 and tc2 (-2,634 ppm/K at ss, -2,319 ppm/K at ff), and runs startup,
+trim and wake at ss and 0 C and at ff and 70 C, at 1.62 and 1.98 V. Its run on
+commit d7a92ed:
+
+| Figure, at 1.62 / 1.98 V | ss, 0 C | ff, 70 C |
+|---|---|---|
+| Trimmed code (searched at 35 C) | 9 | 3 |
+| startup, code 0000 | 131.2 / 132.6 nA (144.2 / 145.7 without the coefficient) | 265.0 / 267.6 nA (243.7 / 246.2 without) |
+| startup, trimmed code | 200.1 / 202.2 nA | 304.7 / 307.8 nA |
+| startup, code 8 (the row's own) | 191.0 / 193.0 nA | 385.6 / 389.2 nA |
+| bias_room, least stack margin | 84.6 / 87.9 mV | 63.9 / 63.4 mV |
+| wake | 93.07 / 93.03 us | 91.79 / 91.78 us |
+| logic_supply_ready | 1.53 / 1.50 us | 0.73 / 0.72 us |
+| Latch changes in the wake runs | 0 | 0 |
+
+Every row holds with the coefficient. The smallest start-up current is at ss,
+0 C, code 0000, 6.2 nA above the row.
+
+Without the fix of the design notes ('Start-up at code 0000 with the
+resistor's own coefficient') the same run gave 117.4 nA at ss, 0 C, code 0000.
+The target exits non-zero, because signoff judges trim's error_pct at 0 and
+70 C against the bias_trim row (12 to 23%), which is the master current's
+drift from its 35 C target and not that row. At 35 C the coefficient leaves
+bias_trim at 0.73 to 2.61%.
+
+`make accuracy-sensitivity` replays the model bench's parameters at tt and ss
+with the kit's resistor coefficient scaled and with IE2/IE1 moved, and prints
+the worst temperature error after the one-point trim, of the rounded code and
+of the unrounded 2048·μ. Its run on commit d7a92ed:
+
+| Case | tt, rounded / unrounded | ss, rounded / unrounded |
+|---|---|---|
+| as the kit states | 0.50 / 0.11 C | 0.46 / 0.37 C |
+| coefficient 0.8 times | 0.48 / 0.25 C | 0.35 / 0.22 C |
+| coefficient 1.2 times | 0.51 / 0.24 C | 0.68 / 0.52 C |
+| coefficient 0 | 1.04 / 0.80 C | 0.56 / 0.57 C |
+| IE2/IE1 1% high | 0.33 / 0.12 C | 0.46 / 0.39 C |
+| IE2/IE1 1% low | 0.35 / 0.13 C | 0.51 / 0.35 C |
+
+At tt the unrounded error is small because the fixed transfer is fitted to the
+tt model, so the row there measures mostly the code's rounding.
 
 `make conv-mismatch`, outside CI, runs the conversion at tt nominally and with two
 fixed mismatch samples of every device, each against the ideal code of its own
@@ -205,7 +321,7 @@ run on the circuit of commit 8f170ea gave:
 
 `make crossings`, outside CI, runs each block's shortest bench (startup, trim,
 phase_gen, bus_decode, pd, ota1, ota2) at ss at 70 C, at ff at 0 C and 1.62 V,
-and with passives against transistors (ss with resistors and capacitors low, ff
+at ff at 70 C and 1.62 V, and with passives against transistors (ss with resistors and capacitors low, ff
 with both high). Its run on the circuit of commit de22735 met every row at every
 crossing, except bias_trim read at 70 C and 0 C (+10.9% and -9.5%), which is the
 master current's drift from its 35 C target and not the trim row, which holds
@@ -222,6 +338,13 @@ at 35 C. The worst figures over the four crossings:
 | trim_step, trim_monotonic | 5.21%, monotonic |
 | bias_room | 65.3 mV (ff, high resistors and capacitors) |
 
+The fifth crossing, ff at 70 C and 1.62 V, was added after that run. Its run on
+commit d7a92ed, with 38 fixed units in bias_core's output mirror (trim code 3),
+met every row: powerdown_current 3.86 nA, ota1 74.7 deg, 82.7 deg in common
+mode and 85.3 dB, ota2 79.8 deg and 73.0 deg, startup 354.6 nA, control_order
+65.1 ns, bus_decode 5.2 mV, bias_trim 1.48% at 35 C, trim steps of at most
+4.99%, monotonic, and bias_room 65.4 mV.
+
 The rows that are not met, and every part not built yet, are listed with their
 figures and reasons in `signoff/pending`, which CI prints.
 
@@ -236,10 +359,10 @@ make conv     # builds, runs one transistor conversion at typical, prints code a
 make test     # builds, runs the project's tests and the whole sign-off (what .ci/run calls)
 ```
 
-`make conv` runs the conv bench at tt, 1.8 V, 27 C (about 35 to 45 minutes of one
+`make conv` runs the conv bench at tt, 1.8 V, 27 C (about 70 minutes of one
 core) and prints the code with its temperature by the fixed transfer in
 `measure/temperature_fit.py`, which `scripts/fit_temperature.py` generates from
-the model at the typical corner. `make flow` hardens the logic alone (about two
+the model at the typical corner. `make flow` hardens the logic alone (about three
 minutes). The plotting scripts need matplotlib (`python3 -m pip install
 matplotlib`); nothing in CI imports it.
 
@@ -249,12 +372,12 @@ The project needs `signoff`, the sign-off command installed on the CI machine.
 `make test` ends with `signoff run` on each drawn cell's configuration
 (`signoff/ota1.toml`, `signoff/cmfb1.toml`, `signoff/cap_array1.toml`) and then
 on `signoff/padtempadc.toml`, whose last line is the verdict. Only SIGNOFF PASS is
-signed off. In the run of .ci/run on a clean clone of commit 845f37c every
+signed off. In the run of .ci/run on a clean clone of commit d7a92ed every
 configuration ended in SIGNOFF PASS: the three cells', with cap_array1's planted
-layout fault caught, and padtempadc's, with its four planted faults passing 4 of
-4. The stretch row noise is printed as missed at ff and gates nothing.
-`signoff/pending` still holds one item of the project's own, conv_cpu_time,
-which signoff does not judge.
+layout fault caught, and padtempadc's, with 33 of 33 rows met and its five
+planted faults passing 5 of 5. The stretch row noise is printed as missed at
+every corner and gates nothing. `signoff/pending` still holds one item of the
+project's own, conv_cpu_time, which signoff does not judge.
 
 `signoff/padtempadc.toml` includes the specification's locked rows
 (`signoff/padtempadc.limits.toml`), lists the leaf cells and names the benches.
@@ -262,11 +385,17 @@ Its own rows add ota1's gain, the chopper check with a mismatch sample
 (int1_chop_offset), the order of the latched controls (control_order), the count
 of latch changes outside their windows in the conversion and wake runs, the
 summing-node excursion of int1 and the bus decode with bs held between the
-rails. Four planted faults are patches that the sign-off applies to a copy: a
-start-up kick capacitor tied to VSS, a chopper stuck in one state, an IE2 mirror
-unit drawn with L = 2 in place of L = 20 (which the model bench's parameters
-carry into temperature_error), and a stale reset-cycle bit summed into the
-filter.
+rails, the trim steps and the stack margins. For the switched logic supply it
+adds the whole macro's current with pd high (macro_sleep_current, at most
+100 nA at every corner), the dip of the logic's supply through a conversion's
+clock edges (logic_supply_droop, at most 5%), and the time by which the
+logic's supply reaches 95% of VDD before its reset lets go (logic_supply_ready,
+at least 0). Five planted faults are patches that the sign-off applies to a
+copy: a start-up kick capacitor tied to VSS, a chopper stuck in one state, an
+IE2 mirror unit drawn with L = 2 in place of L = 20 (which the model bench's
+parameters carry into temperature_error), the logic switch's gate driven from
+pd in place of its complement (which the sleep bench catches), and a stale
+reset-cycle bit summed into the filter.
 
 The whole-macro benches run Gear integration at reltol 1e-4 with device bypass
 and steps of at most 1 us. The design notes keep the comparison with 50 ns steps
@@ -274,44 +403,46 @@ that chose these settings.
 
 ## CPU time
 
-From the run of .ci/run on a clean clone of commit 845f37c on an 8-core machine,
-with one more conversion running beside it. The conv and model figures are the
-benches' own cpu_minutes; the others are the span of each run's files, one
-ngspice thread a run.
+From the run of .ci/run on a clean clone of commit d7a92ed on an 8-core
+machine, with up to five other runs beside it for much of the time (the
+records outside CI above), so the spans of the shorter benches read high. The
+conv and model figures are the benches' own cpu_minutes; the others are the
+span of each run's files, one ngspice thread a run.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| conv | 3 corners | 39.9 (tt), 41.1 (ss), 39.3 (ff) min of CPU, the model's block runs included |
-| wake | 3 corners, two releases each | 4.6 to 4.8 min |
-| int1_chop | 2 mismatch samples at tt | 4.2 min each |
-| pd | ff | 2.5 min |
-| flow | 1 run, two threads | 2.3 min |
-| phase_gen | 3 corners | 1.7 min |
-| model | 3 corners and 8 mismatch samples at tt | 0.6 to 0.7 min each |
-| noise | 3 corners | 0.5 min |
-| ota1, ota2, bus_decode | 3 corners each | under 0.6 min |
-| trim, startup, logic | 81, 3 and 1 runs | under 0.1 min each |
-| faults | 4 planted faults | 4.2 min in all |
-| ota1, cmfb1, cap_array1 | each cell's own sign-off, with DRC, LVS and extraction | under 1 min each |
+| conv | 3 corners | 69.4 (tt), 75.8 (ss), 69.5 (ff) min of CPU, the model's block runs included |
+| wake | 3 corners, two releases each | 12.4 to 13.2 min |
+| pd | ff | 10.6 min |
+| int1_chop | 2 mismatch samples at tt | 5.8 to 5.9 min |
+| phase_gen | 3 corners | 2.7 to 2.8 min |
+| sleep | 3 corners | 1.9 to 2.1 min |
+| flow | 1 run, two threads | about 3 min |
+| model | 3 corners and 8 mismatch samples at tt | 0.6 min of CPU each |
+| noise, bus_decode | 3 corners each | under 1 min |
+| ota1, ota2 | 3 corners each | under 0.5 min |
+| trim, startup, logic | 81, 3 and 1 runs | under 0.2 min each |
+| faults | 5 planted faults | 9.5 min in all |
 
-The whole of .ci/run took 48.6 minutes of wall time, over the 45-minute aim;
-the three conversions set that time. Over the CI runs so far the same
-conversion took 35 to 47 minutes of one core, so the machine's speed moves these
-figures by about a third. A conversion stays over its aim of 20 minutes
-(conv_cpu_time on the pending list). On a 2-core machine two conversions would
-run together and the third after them, about 90 minutes, and .ci/run would take
-about 100 to 110 minutes, near the 120-minute limit of CI.
+The whole of .ci/run took 95 minutes of wall time, over the 45-minute aim. A conversion now takes
+about 70 to 76 CPU minutes, against 39 to 41 in the CI run of commit 845f37c.
+The switched supply added about 200 devices to every whole-macro run (the
+switch, its reset hold, the holds and the logic's supply load), and the
+conversion stays over its aim of 20 minutes (conv_cpu_time on the pending
+list). On a 2-core machine the three conversions alone would take about 110
+minutes of wall time, so .ci/run would pass CI's 120-minute limit there.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic, with the reason for each size beside the device |
-| `spice/` | int1, int2, modulator and padtempadc_analog, each with its wire loads in a file of its own; the logic's co-simulation wrapper; the probe runs that the OTA loop benches share |
+| `spice/` | int1, int2, modulator, padtempadc_analog and the macro's top padtempadc, each with its wire loads in a file of its own; the logic's co-simulation wrapper and the load of its switched supply (generated); the probe runs that the OTA loop benches share |
 | `rtl/` | padtempadc_ctrl, its co-simulation top and the real-number model |
 | `benches/` | ngspice decks, the command benches that build decks, and the model's sweep testbench |
 | `measure/` | measurement code that the benches call, with its tests in `tests/` |
 | `layout/` | Magic scripts of the drawn cells, run by `make layout` |
+| `mk/` | the Makefile's targets by area, those outside CI among them |
 | `flow/` | OpenROAD flow configuration and constraints of the logic, run by `make flow` |
 | `doc/` | datasheet, blocks and ports, design review, design notes, plots |
 

@@ -2,8 +2,8 @@
 
 padtempadc is a temperature-to-digital macro for SKY130. It converts die
 temperature into an 11-bit code with a reference-free second-order incremental
-delta-sigma modulator, and it sleeps at a few nanoamps of analog current
-between conversions. Two substrate PNPs biased at 0.25 uA and 2 uA give ΔVEB
+delta-sigma modulator, and the whole macro, logic included, sleeps at a few
+nanoamps between conversions. Two substrate PNPs biased at 0.25 uA and 2 uA give ΔVEB
 and VEB2, and the modulator balances 12·ΔVEB against VEB2, so the bitstream
 density is μ = 12ΔVEB/(12ΔVEB+VEB2) and the code is 2048·μ. No voltage
 reference is generated. A trimmed beta-multiplier sets the bias, the first
@@ -17,13 +17,15 @@ SystemVerilog block counts, decimates and controls the conversion.
 | VDD | supply | 1.62 to 1.98 V | analog and logic supply |
 | VSS | supply | 0 V | ground and substrate |
 | clk | input | CMOS, 0 to VDD | 32.768 kHz conversion clock |
-| pd | input | CMOS, 0 to VDD | high powers the macro down and resets the logic, asynchronous |
+| pd | input | CMOS, 0 to VDD | high powers the macro down, logic included, and resets the logic, asynchronous |
 | trim[3:0] | input | CMOS, static | bias trim code, set once per part |
-| code[10:0] | output | CMOS | last result, held until the next one, cleared while pd is high |
+| code[10:0] | output | CMOS | last result, held until the next one, low while pd is high |
 | valid | output | CMOS | high for one clock cycle when a new code is written |
 
-The logic inputs and outputs are sky130_fd_sc_hd cells of the hardened control
-block. `xschem/padtempadc.sym` places the macro in a schematic with these pins.
+The logic's inputs are sky130_fd_sc_hd cells of the hardened control block.
+code and valid leave it through clamps on VDD, which hold them low while pd is
+high and the block is unpowered. `xschem/padtempadc.sym` places the macro in a
+schematic with these pins.
 
 ## Operating conditions
 
@@ -39,16 +41,17 @@ a conversion begun after a pd release is a full one.
 
 ## Conversion
 
-After pd falls, the logic synchronises the release in two rising edges of clk
-and starts the reset cycle at the third. A conversion is the reset cycle and
+After pd falls, the logic's supply comes up within about 0.2 us and its reset
+is let go 0.8 to 1.6 us after the release. The logic then synchronises the
+release in two rising edges of clk and starts the reset cycle at the third. A conversion is the reset cycle and
 130 integration cycles (131 cycles, 4.00 ms). In each integration cycle the
 comparator's bit is registered, and with Ej the j-th rising edge after the
 reset cycle and bj its bit, the filter forms D = Σ (131 − j)·bj for j = 1 to
 130. At E130 the code is written as min(2047, round(2048·D/8515)) and valid
 rises for one cycle. Conversions then follow back to back, each starting with
 its own reset cycle, so the first code after a release arrives 133 rising
-edges after it (4.03 to 4.06 ms) and every later one 4.00 ms after the
-one before.
+edges after the logic's reset is let go (4.03 to 4.06 ms after the release)
+and every later one 4.00 ms after the one before.
 
 Read code while valid is high or at any time before the next valid. Take the
 last code before you raise pd, because pd clears it at once.
@@ -56,34 +59,40 @@ last code before you raise pd, because pd clears it at once.
 | Quantity | Value |
 |---|---|
 | Resolution | 11 bits, about 0.29 C per LSB at 0 C and 0.34 C at 70 C |
-| Code range over 0 to 70 C | about 910 to 1117 at tt, 1.8 V (model bench, CI run of commit 845f37c) |
+| Code range over 0 to 70 C | about 910 to 1117 at tt, 1.8 V (model bench, CI run of commit d7a92ed) |
 | First code after a pd release | 133 rising edges of clk |
 | Conversion time | 131 cycles, 4.00 ms |
 
 ## Power-down and wake
 
 With pd high the bias, the mirrors, the OTAs, vcm_gen and the phase generator
-are off, and every switch is held open. The analog supply then draws 5.07 nA
-at ff, 1.98 V, 70 C (schematic with the int1 core extracted, pd bench, CI run
-of commit 845f37c). The
-hardened logic stays powered and leaks beside it (see Power). After a release
-the bias settles within 2% before the first integration cycle begins, at most
-92.0 us after the release (wake bench, schematic, both release times at every
-corner, CI run of commit 845f37c).
+are off, every switch is held open, and a header switch cuts the supply of the
+hardened logic, whose lines are held at their reset levels from VDD. The whole
+macro then draws 5.22 nA at ff, 1.98 V, 70 C (2.38 nA at tt and 1.93 nA at ss; sleep bench,
+schematic, with the switch's drain held at VSS, CI run of commit d7a92ed). Of
+that the analog part draws 5.11 nA (pd bench).
+
+After a release the logic's supply reaches 95% of VDD at least 0.78 us
+before the logic's reset lets go (row logic_supply_ready), and the bias settles
+within 2% before the first integration cycle begins, at most 93.03 us after the
+release (wake bench, schematic, both release times at every corner, CI run of
+commit d7a92ed). Through a conversion's clock edges the logic's supply stays
+within 2.85% of VDD (row logic_supply_droop, conv bench).
 
 ![Wake at tt](plots/wake_tt.png)
 
-The wake plot is the wake bench's record at tt in the CI run of commit 845f37c
+The wake plot is the wake bench's record at tt in the CI run of commit d7a92ed
 (schematic). rst_int is the latched line at int1, which stays low while pd
-cuts phase_gen's supply and rises when pd is released.
+cuts phase_gen's clocks and rises when pd is released. vddl is the logic's
+switched supply and lrst its reset.
 
 ## Trim and calibration
 
-trim[3:0] sets the master bias current in steps of about 5.2% (trim bench,
-schematic, CI run of commit 845f37c). The code that brings it nearest 250 nA at 35 C and 1.8 V leaves
-at most 2.2% at any supply and 3.3% for mismatch samples (rows bias_trim and
+trim[3:0] sets the master bias current in steps of about 5.0% (trim bench,
+schematic, CI run of commit d7a92ed). The code that brings it nearest 250 nA at 35 C and 1.8 V leaves
+at most 2.6% at any supply and 2.9% for mismatch samples (rows bias_trim and
 bias_trim_mismatch). The current cannot be read at the pins; the benches pick
-the code by that search (8 at tt, 11 at ss and 5 at ff), and a production test
+the code by that search (6 at tt, 9 at ss and 3 at ff), and a production test
 can pick it from the macro's supply current, which follows the master current.
 
 Temperature is read from the code by one fixed transfer with a one-point
@@ -106,64 +115,82 @@ another temperature T0 uses the transfer's code at T0 in place of 1014.49.
 
 ![Error after trim](plots/model_error.png)
 
-Both curves are the model bench's tables from the CI run of commit 845f37c.
+Both curves are the model bench's tables from the CI run of commit d7a92ed.
 
-The error after the trim stays within 0.54 C at the three process corners and
-within 0.67 C for eight mismatch samples at typical, over 0 to 70 C and
-1.62 to 1.98 V (model bench, CI run of commit 845f37c). About 0.17 C of it is
+The error after the trim stays within 0.50 C at the three process corners and
+within 0.84 C for eight mismatch samples at typical, over 0 to 70 C and
+1.62 to 1.98 V (model bench, CI run of commit d7a92ed). The unrounded code
+2048·μ, trimmed by its own offset, stays within 0.11, 0.37 and 0.40 C at tt,
+ss and ff. About 0.17 C of it is
 the code's own rounding, at each point and at the trim point.
 
 ## Power
 
 | Quantity | Value | Source |
 |---|---|---|
-| Conversion power at tt, 1.8 V, 27 C | 12.47 uW: analog 12.27, logic output cells 0.0017, logic 0.190 | schematic with the int1 core extracted, conv bench, CI run of commit 845f37c; the logic's part is OpenSTA's estimate |
-| Analog power-down current at ff, 1.98 V, 70 C | 5.07 nA | schematic with the int1 core extracted, pd bench, CI run of commit 845f37c |
-| Hardened logic's leakage with pd high, fast corner | 7.23 uW, 3.71 uA at 1.95 V | OpenSTA on the routed netlist with its extracted parasitics, ff_100C_1v95 Liberty (flow bench, CI run of commit 845f37c); an upper bound, because the kit's fast Liberty is at 100 C |
+| Conversion power at tt, 1.8 V, 27 C | 12.39 uW: analog with the always-on cells 12.198, logic output cells 0.0037, logic 0.189 | schematic with the int1 core extracted, conv bench, CI run of commit d7a92ed; the logic's part is OpenSTA's estimate |
+| Conversion power at tt, 1.8 V, 37 C | 12.75 uW | the same bench by `signoff sim` at 37 C on commit d7a92ed |
+| Conversion power at ff, 1.98 V, 70 C | 16.09 uW | conv bench, CI run of commit d7a92ed |
+| Whole macro with pd high, switch's drain at VSS | tt 2.38 nA, ss 1.93 nA, ff 5.22 nA (tt at 37 C: 2.42 nA) | schematic with the int1 core extracted, sleep bench, CI run of commit d7a92ed (37 C by `signoff sim`) |
+| Analog part alone with pd high, ff, 1.98 V, 70 C | 5.11 nA | pd bench, CI run of commit d7a92ed |
+| Logic switch's leakage with its drain at VSS | tt 0.015 nA, ss 0.005 nA, ff 0.046 nA | sleep bench, CI run of commit d7a92ed |
+| Hardened logic's own leakage at ff, 1.98 V, 70 C, pd high | 35.8 nA on VDD without the switch, 0.090 nA behind it | routed netlist on the kit's cell SPICE, `make logic-leakage`, run on the hardened logic and switch of commit d7a92ed |
+| Hardened logic's leakage by OpenSTA | 7.23 uW, 3.71 uA at 1.95 V | ff_100C_1v95 Liberty, flow bench; the Liberty is at 100 C, beyond the macro's range |
 
-Note that the logic leaks far more than the analog part sleeps. Gating the
-logic's supply is a later mode.
+The average supply current at one reading every T is
+I = I_conv·t_on/T + I_sleep·(1 − t_on/T), where t_on = 4.06 ms runs from the
+pd release to valid and the system raises pd right after it:
+
+| Corner | One reading a second | One reading a minute |
+|---|---|---|
+| tt, 1.8 V, 37 C | 31.2 nA | 2.90 nA |
+| ff, 1.98 V, 70 C | 38.2 nA | 5.77 nA |
+
+Both come from the conversion power and the sleep current above.
 
 ## Results
 
 <!-- results table: generated by scripts/datasheet_table.py, do not edit by hand -->
 
-Figures from the run of .ci/run on a clean clone of commit 845f37c (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C). The last column is signoff's own verdict, which names the source.
+Figures from the run of .ci/run on a clean clone of commit d7a92ed. The last column is signoff's own verdict, which names the source.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Transistor conversion against the ratio of its own sensor voltages, typical | at most 2 LSB | 0.385 LSB | tt_1v80_27C |  | met on the schematic |
-| Transistor conversion against the ratio of its own sensor voltages | at most 3 LSB | 0.44 LSB | ss_1v62_0C | 0.104 to 0.44 | met on the schematic |
+| Transistor conversion against the ratio of its own sensor voltages, typical | at most 2 LSB | 0.45 LSB | tt_1v80_27C |  | met on the schematic |
+| Transistor conversion against the ratio of its own sensor voltages | at most 3 LSB | 0.45 LSB | tt_1v80_27C | 0.197 to 0.45 | met on the schematic |
 | Transistor conversion (extracted first integrator) against the model's code | at most 3 LSB | 0 LSB | tt_1v80_27C |  | met on the schematic |
-| Model: temperature error after a one-point code-offset trim at 35 C | at most 2 C | 0.5379 C | ss_1v62_0C | 0.4413 to 0.5379 | met on the schematic |
-| Model: temperature error after trim, mismatch samples | at most 2 C | 0.6748 C | tt_1v80_27C sample 1 | 0.3325 to 0.6748 | met on the schematic |
-| Schematic: master bias current with its best trim code, from nominal | at most 4 % | 2.206 % | ff_1v98_70C temp=35 vdd=1.98 | 0.1085 to 2.206 | met on the schematic |
-| Schematic: master bias current with its best trim code, mismatch samples | at most 4 % | 3.2688 % | ss_1v62_0C temp=35 vdd=1.62 sample 2 | 0.0106 to 3.2688 | met on the schematic |
-| Schematic: conversion power, logic included | at most 20 uW | 12.465 uW | tt_1v80_27C |  | met on the schematic |
-| Schematic: analog power-down current | at most 100 nA | 5.0735 nA | ff_1v98_70C |  | met on the schematic |
-| Schematic: pd release to bias within 2% and first conversion begun | at most 100 us | 92.02 us | ss_1v62_0C | 91.795 to 92.02 | met on the schematic |
-| Extracted: ota1 phase margin into its switched-capacitor load | at least 55 deg | 74.46 deg | ff_1v98_70C | 74.46 to 77.05 | met on the schematic |
+| Model: temperature error after a one-point code-offset trim at 35 C | at most 2 C | 0.5016 C | tt_1v80_27C | 0.4626 to 0.5016 | met on the schematic |
+| Model: temperature error after trim, mismatch samples | at most 2 C | 0.8418 C | tt_1v80_27C sample 1 | 0.2719 to 0.8418 | met on the schematic |
+| Schematic: master bias current with its best trim code, from nominal | at most 4 % | 2.6155 % | ff_1v98_70C temp=35 vdd=1.98 | 0.2352 to 2.6155 | met on the schematic |
+| Schematic: master bias current with its best trim code, mismatch samples | at most 4 % | 2.8582 % | ff_1v98_70C temp=35 vdd=1.98 sample 3 | 0.0676 to 2.8582 | met on the schematic |
+| Schematic: conversion power, logic included | at most 20 uW | 12.391 uW | tt_1v80_27C |  | met on the schematic |
+| Schematic: analog power-down current | at most 100 nA | 5.1086 nA | ff_1v98_70C |  | met on the schematic |
+| Schematic: pd release to bias within 2% and first conversion begun | at most 100 us | 93.03 us | ss_1v62_0C | 91.795 to 93.03 | met on the schematic |
+| Extracted: ota1 phase margin into its switched-capacitor load | at least 55 deg | 74.44 deg | ff_1v98_70C | 74.44 to 77.07 | met on the schematic |
 | ota1 common-mode loop phase margin | at least 45 deg | 82.15 deg | ss_1v62_0C | 82.15 to 83.49 | met on the schematic |
 | ota2 phase margin into its switched-capacitor load | at least 55 deg | 79.57 deg | ff_1v98_70C | 79.57 to 81.54 | met on the schematic |
-| ota2 common-mode loop phase margin | at least 45 deg | 71.32 deg | ss_1v62_0C | 71.32 to 73.48 | met on the schematic |
-| Master bias current after a supply ramp from 0 V | at least 125 nA | 191.7 nA | ss_1v62_0C | 191.7 to 326.98 | met on the schematic |
+| ota2 common-mode loop phase margin | at least 45 deg | 71.34 deg | ss_1v62_0C | 71.34 to 73.47 | met on the schematic |
+| Master bias current after a supply ramp from 0 V | at least 125 nA | 209.94 nA | ss_1v62_0C | 209.94 to 358.08 | met on the schematic |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 | tt_1v80_27C |  | met |
 | Outputs unknown after reset | at most 0 | 0 | tt_1v80_27C |  | met |
 | Routing and DRC violations of the hardened logic | at most 0 | 0 | tt_1v80_27C |  | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 95.785 ns | tt_1v80_27C |  | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.1241 ns | tt_1v80_27C |  | met |
-| Model: temperature error after trim, stretch | at most 1 C | 0.5379 C | ss_1v62_0C | 0.4413 to 0.5379 | met on the schematic (stretch) |
-| Thermal and flicker noise of a conversion, an estimate from .noise | at most 0.05 C | 0.05687 C | ff_1v98_70C | 0.04432 to 0.05687 | missed on the schematic (stretch) |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: ota1 DC gain in its switched-capacitor load, the least of hold and integration | at least 75 dB | 84.09 dB | ss_1v62_0C | 84.09 to 86.54 | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: ramp-weighted charge of int1 with a mismatch sample against the matched run | at most 1 LSB | 0.2652 LSB | tt_1v80_27C sample 1 | 0.1723 to 0.2652 | met on the schematic |
+| Model: temperature error after trim, stretch | at most 1 C | 0.5016 C | tt_1v80_27C | 0.4626 to 0.5016 | met on the schematic (stretch) |
+| Thermal and flicker noise of a conversion, an estimate from .noise | at most 0.05 C | 0.06951 C | ff_1v98_70C | 0.06267 to 0.06951 | missed on the schematic (stretch) |
+| Schematic, with ota1, cmfb1 and cap_array1 extracted: ota1 DC gain in its switched-capacitor load, the least of hold and integration | at least 75 dB | 84.03 dB | ss_1v62_0C | 84.03 to 86.56 | met on the schematic |
+| Schematic, with ota1, cmfb1 and cap_array1 extracted: ramp-weighted charge of int1 with a mismatch sample against the matched run | at most 1 LSB | 0.265 LSB | tt_1v80_27C sample 1 | 0.1714 to 0.265 | met on the schematic |
 | Schematic, with ota1, cmfb1 and cap_array1 extracted: sel, chop and rst change only after phi2d falls and well before phi1 falls | at least 20 ns | 63.77 ns | ff_1v98_70C | 63.77 to 137.22 | met on the schematic |
 | Schematic, with ota1, cmfb1 and cap_array1 extracted: changes of bs outside phic, of the held decision and of sel, chop and rst outside their latch windows, in the conversion run | at most 0 | 0 | tt_1v80_27C |  | met on the schematic |
 | Schematic, with ota1, cmfb1 and cap_array1 extracted: the same count over both wake runs, from each pd release | at most 0 | 0 | tt_1v80_27C |  | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: largest difference of int1's summing nodes in phi2, within ota1's input range | at most 140 mV | 111.88 mV | ss_1v62_0C | 87.15 to 111.88 | met on the schematic |
+| Schematic, with ota1, cmfb1 and cap_array1 extracted: largest difference of int1's summing nodes in phi2, within ota1's input range | at most 140 mV | 111.75 mV | ss_1v62_0C | 87.18 to 111.75 | met on the schematic |
 | Schematic: highest level that the sample and move lines of one int1 bus reach together, bs held between the rails | at most 0.2 V | 0.0103 V | ff_1v98_70C | 0.0037 to 0.0103 | met on the schematic |
-| Schematic: largest step of the master current between neighbouring trim codes, searched at 1.8 V and 35 C | at most 8 % | 5.182 % | ff_1v98_70C temp=35 vdd=1.62 | 5.165 to 5.182 | met on the schematic |
+| Schematic: largest step of the master current between neighbouring trim codes, searched at 1.8 V and 35 C | at most 8 % | 4.987 % | ff_1v98_70C temp=35 vdd=1.62 | 4.979 to 4.987 | met on the schematic |
 | Schematic: 1 where the master current rises or falls with the trim code throughout | at least 1 | 1 | tt_1v80_27C temp=35 vdd=1.62 |  | met on the schematic |
-| Schematic: least VSD over VDsat of the reference's current sources, each output loaded by its block's input stack | at least 0 mV | 65 mV | ff_1v98_70C | 65 to 90.1 | met on the schematic |
+| Schematic: least VSD over VDsat of the reference's current sources, each output loaded by its block's input stack | at least 0 mV | 64.9 mV | ff_1v98_70C | 64.9 to 89.9 | met on the schematic |
+| Schematic: whole macro with pd high, the analog part, the logic's switch with its drain held at VSS, the output holds and the reset hold | at most 100 nA | 5.2246 nA | ff_1v98_70C | 1.9272 to 5.2246 | met on the schematic |
+| Schematic, with ota1, cmfb1 and cap_array1 extracted: largest dip of the logic's switched supply below VDD through a conversion's clock edges | at most 5 % | 2.847 % | ff_1v98_70C | 2.396 to 2.847 | met on the schematic |
+| Schematic, with ota1, cmfb1 and cap_array1 extracted: time from the logic's supply reaching 95% of VDD to the release of the logic's reset, the least of both wake runs | at least 0 us | 0.7768 us | ff_1v98_70C | 0.7768 to 1.3957 | met on the schematic |
 
 <!-- end of results table -->
 
@@ -179,7 +206,7 @@ no periodic noise analysis.
 ![Transistor conversion at tt](plots/conversion_tt.png)
 
 The first conversion after a pd release at tt, from the conv bench's record in
-the CI run of commit 845f37c (code 990).
+the CI run of commit d7a92ed (code 990).
 
 ## Views
 
@@ -190,9 +217,10 @@ the CI run of commit 845f37c (code 990).
 | Layout, first integrator core | ota1, cmfb1 and cap_array1 drawn, DRC and LVS clean, extracted with capacitance | `layout/` (`make layout`) |
 | Real-number model | SystemVerilog, runs in Icarus and Verilator | `rtl/padtempadc_model.sv` |
 | Control logic | SystemVerilog RTL and its sky130_fd_sc_hd netlist, hardened by the OpenROAD flow | `rtl/padtempadc_ctrl.sv`, `flow/` (`make flow`) |
+| Logic supply switch and output holds | logic_switch and logic_hold, xschem leaf cells | `xschem/` |
 | Layout of the other blocks and of the whole macro | not drawn yet | |
 | Abstract (LEF) and timing (Liberty) views of the macro | not made yet | |
-| SPICE view of the whole macro with its logic | not made; the logic is co-simulated through d_cosim in the benches | |
+| SPICE view of the whole macro | `spice/padtempadc.spice`, which takes the logic as the subcircuit padtempadc_logic; the benches co-simulate it through d_cosim | `spice/` |
 
 The layout of the first integrator's core:
 
