@@ -49,6 +49,9 @@ cgates_v2 vmove 0 5f
 * Start the latches at the levels their inputs give, not at a metastable point
 .ic v(xpg.bsh)=0 v(xpg.rstq)=0 v(xpg.chopq)=0
 
+* KLU factors this matrix in about half the time of the default solver
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -62,7 +62,7 @@ def int1_deck(header, netlist, lines, vdd, bias):
         ".save v(x1p) v(x1n) v(x2p) v(x2n)",
         "",
         "* Gear keeps the charge of the long run with steps up to 1 us between edges",
-        ".option method=gear",
+        ".option method=gear klu",
         ".control",
         "set num_threads=1",
         f"tran 50n {lines.end:.6g} 0 1u",

@@ -15,8 +15,11 @@ TRIM_OHMS = 10000
 STEP_MAX = 1e-6
 
 # Gear at reltol 1e-4 keeps every latch still between its windows; the comparison
-# with 50 ns steps that chose it is in the design notes
-OPTIONS = "method=gear reltol=1e-4 bypass=1"
+# with 50 ns steps that chose it is in the design notes. KLU factors the matrix in
+# about half the time of the default solver, at the same bits. The truncation
+# tolerance stays at 1, which ngspice sets for the co-simulated logic: looser
+# tolerances moved latches outside their windows.
+OPTIONS = "method=gear reltol=1e-4 bypass=1 klu"
 
 # Latched lines of phase_gen, and the nodes that tell when each latch may change
 LATCHED = [*[f"sel{k}" for k in range(13)], "chop", "rst"]

@@ -15,7 +15,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import bias_point  # noqa: E402
 import int1_chop  # noqa: E402
 import ota_loop  # noqa: E402
-from measure import margin, trim  # noqa: E402
+from measure import extracted, margin, trim  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
@@ -253,7 +253,7 @@ def sweep_deck(header, netlist, workdir, code):
     and 1.8 V with res_xhigh_po's sheet resistance scaled."""
     circuit = [re.sub(r"^(vtrim\d trim\d 0 dc )(\S+)$", lambda found: found[1] + ("{vdd}" if float(found[2]) else "0"),
                       line) for line in trim._circuit(netlist, REFERENCE[1], code)]
-    body = "xcore.xr0.brbody"
+    body = extracted.resistor_body(netlist, "bias_core", "xr0", "xcore")
     lines = [f"* model block sweep at trim code {code}", *trim._models(header, REFERENCE[1], REFERENCE[0]),
              *circuit, "", ".control", "set num_threads=1"]
 

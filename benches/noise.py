@@ -13,14 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import bias_point  # noqa: E402
-from measure import conversion, noise_fold, trim  # noqa: E402
+from measure import conversion, extracted, noise_fold, trim  # noqa: E402
 
 SWEEP = "dec 10 0.1 1e10 1"
 TEST_CURRENT = 0.25e-6
 SILENT_RATIO = 0.5
 OPERATING_LIMIT = 0.2
 
-RESISTOR = re.compile(r"(?im)^(xr\w*)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\b(.*)$")
 CORE = re.compile(r"(?ims)^\.subckt\s+bias_core\b.*?^\.ends\b")
 
 # Outputs of the phase-1 network, and the phase-2 runs as (name, bit)
@@ -58,18 +57,10 @@ def level(name):
 
 def resistor_lines(netlist):
     """(instance, node, node, width, length, multiplier) of each res_xhigh_po in bias_core."""
-    core = CORE.search(Path(netlist).read_text())
-    if not core:
-        raise noise_fold.NoiseError(f"{netlist} has no bias_core subcircuit")
-    found = []
-    for name, first, second, rest in RESISTOR.findall(core[0]):
-        values = dict((key.lower(), value) for key, value in re.findall(r"(?i)\b(w|l|mult)\s*=\s*([\d.eE+-]+)", rest))
-        if "w" not in values or "l" not in values:
-            raise noise_fold.NoiseError(f"{name} in bias_core has no W and L")
-        found.append((name, first, second, float(values["w"]), float(values["l"]), float(values.get("mult", 1))))
-    if not found:
-        raise noise_fold.NoiseError("bias_core holds no res_xhigh_po")
-    return found
+    try:
+        return extracted.resistors(Path(netlist).read_text(), "bias_core")
+    except extracted.ExtractionError as error:
+        raise noise_fold.NoiseError(str(error)) from error
 
 
 def resistor_deck(header, workdir, sizes):
@@ -158,7 +149,8 @@ def network_deck(header, netlist, workdir, vdd, cards):
 
 
 def classify(path):
-    if path.startswith(("xbias_core.xr", "xbias_core.rnoise")):
+    # The resistor's heads sit inside its kit subcircuit, one level deeper in an extraction
+    if path.startswith("xbias_core.rnoise") or (path.startswith("xbias_core.x") and ".rend" in path):
         return "bias_resistor"
     if path.startswith(("xbias_core.", "xbias_dist.", "xsensor.", "xload_")):
         return "sensor"

@@ -23,6 +23,9 @@ rtrim0 trim0 0 10k
 xanalog clk pd trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 chop rst_int bs VDD 0 padtempadc_analog
 xlogic clk pd bs sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 chop rst_int code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 valid VDDL 0 padtempadc_logic vddl={vdd}
 
+* KLU factors this matrix in about half the time of the default solver
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -33,6 +33,9 @@ xmod clk pd e1 e2 vcm iota1 iota2 sel_in0 0 0 0 0 0 0 0 0 0 0 0 0 chop_in rst_in
 .ic v(xmod.xphase.rstq)={vdd} v(xmod.xphase.chopq)=0
 .ic v(xmod.xphase.selq0)=0 v(xmod.xphase.selq1)=0 v(xmod.xphase.selq2)=0 v(xmod.xphase.selq3)=0 v(xmod.xphase.selq4)=0 v(xmod.xphase.selq5)=0 v(xmod.xphase.selq6)=0 v(xmod.xphase.selq7)=0 v(xmod.xphase.selq8)=0 v(xmod.xphase.selq9)=0 v(xmod.xphase.selq10)=0 v(xmod.xphase.selq11)=0 v(xmod.xphase.selq12)=0
 
+* KLU factors this matrix in about half the time of the default solver
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

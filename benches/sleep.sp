@@ -53,6 +53,9 @@ rtrim0 trim0 0 10k
 
 xmacro clk pd trim0 trim1 trim2 trim3 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 valid VDD 0 padtempadc vlogic={vdd}
 
+* KLU factors this matrix in about half the time of the default solver
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -68,8 +68,16 @@ First decision of a conversion left to the solver
   different first packets, which made them impossible to compare bit by bit.
   Fix: an off NMOS on one regenerative node of the comparator (about 0.4 fF of
   drain junction) gives the latch a known preference at zero input. In silicon
-  the comparator's random offset, which is far larger, decides instead; the
-  loop does not notice a fraction of a millivolt either way.
+  the comparator's random offset decides instead. The preference is larger
+  than it was meant to be: the 100 kOhm degeneration leaves the inputs little
+  transconductance, so capacitance on a regenerative node acts at about
+  117 mV/fF, and the 0.4 fF sets an offset of -34.3 to -36.7 mV at x2
+  (comparator_offset bench, schematic). The drawn wiring adds about 7 fF to
+  each drain node alike and dilutes it to about -20 mV in the extraction. An
+  offset at the quantizer is shaped by both integrators, and the conversion
+  rows were met with it throughout. benches/comparator.sp, which no
+  configuration runs, still expects decisions at +-1 mV and -30 mV about zero
+  and fails six of them at tt; it is listed on the pending list.
 
 Summing nodes that jumped at the start of phi2
   Cause: between phi1d and phi2d every sample switch was open, so when the
@@ -124,6 +132,68 @@ Conversion slower than its CPU budget
   35.3 to 46.9 minutes with int1's drawn cells extracted (CI runs of commits
   de22735 and 7073ce2, the same circuit), over the 20-minute aim of DR8; it
   stays on the pending list.
+
+Where a conversion's time goes
+  Measured on the conv deck of commit d7a92ed at tt, run again outside
+  signoff with ngspice's rusage and with every node saved for a few cycles
+  (four to eight runs sharing eight cores, so the seconds compare only
+  within one batch). The CI run's table holds 1,737 accepted points a cycle
+  after the release. About 1,550 of them fall in eight bursts a cycle, one
+  after each edge of the clock and of phase_gen's three delays, each 160 to
+  270 points over 15 to 40 ns with steps down to 1 to 7 ps. A burst is a
+  chain of about eight gates switching one after another (the clock buffers,
+  a delay's slow inverter, the NOR gates of the phases, the bus requests and
+  their drivers), then the int1 buses settling, and each stage takes 40 to 65
+  points. Over the first 12 cycles the solver made 98,800 Newton iterations
+  for 21,566 accepted and 8,394 rejected points (28%, almost all rejected by
+  the truncation test), and spent 310 of 479 s loading devices, 80 s
+  factoring and 26 s solving. The deck holds 734 MOSFETs (phase_gen 306,
+  int1 131 with sw_int1's 92 switches, int2 50, the logic's output cells and
+  edge load 94, logic_hold 37, bias_dist 34, the comparator 29, bias_core 27,
+  logic_switch 17, vcm_gen 9), 31 res_xhigh_po bodies and 413 capacitors
+  from the three extracted cells, in 4,151 equations, because the kit's
+  MOSFET model gives each device three body nodes. A run of four cycles with
+  each res_xhigh_po body replaced by a linear resistor (a diagnostic only)
+  loaded in 34.0 s against 65.9 s and finished in 55.9 s against 98.2 s:
+  the kit's resistor is a behavioural body whose expression ngspice
+  evaluates at every iteration, about 29 us an instance against about 1.3 us
+  a MOSFET, so its 31 instances took about 43% of the run.
+
+  Settings were held against a reference of Gear at reltol 1e-4 with steps
+  of at most 50 ns and no bypass, over 20 cycles from the release at each
+  corner (bits at every edge, x1 1 us before every edge, latch changes).
+  ngspice sets trtol to 1 whenever the deck holds XSPICE devices, which is
+  why the trtol trial of the note above changed nothing.
+
+  ==========================================  ================  ====================  ==========  ==============
+  Settings (24 cycles from the start)         Accepted points   Bits (tt, ss, ff)     Largest Δx1  Latch changes
+  ==========================================  ================  ====================  ==========  ==============
+  reference, 50 ns                            55,183 (tt)       reference             reference   0, 0, 0
+  KLU, trtol 1 (chosen)                       42,559 (tt)       same, same, same      0.033 mV    0, 0, 0
+  KLU, trtol 7 (set xtrtol=7)                 21,958 (tt)       same, same, same      6.9 mV      57, 70, 84
+  KLU, trtol 7, no bypass                     22,108 (tt)       differ, differ, -     537 mV      59, 67, -
+  KLU, trtol 3 (12 cycles)                    15,130 (tt)       -                     -           4 (tt)
+  KLU, trtol 7, reltol 1e-3                   6,402 (tt)        -                     -           time step too small at ss, x1 at 1.07 V at ff
+  KLU, Gear maxord 3 or 4                     42,556 (tt)       -                     -           -
+  ==========================================  ================  ====================  ==========  ==============
+
+  Under trtol 7 the sel and rst latches took their next value about 25 ns
+  before their window opened, in one step of about 1.7 ns with en at 0 V,
+  so a looser truncation test is not used. KLU factors the matrix in less
+  than half the time at the same points: 337 s against 479 s on the 12
+  cycles. Gear's order changed nothing.
+
+  Fix, as far as it goes: the whole-macro benches and the pd, sleep,
+  phase_gen, bus_decode and int1_chop decks factor with KLU, and vcm_gen's
+  divider is two res_xhigh_po bodies of 1,200 um in place of sixteen of
+  150 um (the same resistance and ratio), which cut a 24-cycle run from
+  552 s to 461 s. bias_core's resistor is drawn as five meanders of unit
+  strips, one body a segment, where 49 unit bodies would have added about
+  half an hour to every conversion. The conversion still takes more than
+  its 20 minutes: the remaining cost is the points of the bursts, which only
+  a phase generator with fewer gates in series would cut, and the resistor
+  bodies of bias_core, the comparator, phase_gen's delays and logic_switch.
+  CONV_CPU_FIGURES
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs
@@ -378,6 +448,72 @@ Phase margin read a whole turn off
   loop with a whole turn above unity gain, in both directions, and a loop that
   lags past 180 degrees.
 
+Layout of the front end and the comparator
+------------------------------------------
+
+pnp_pair, bias_dist, bias_core and the comparator are drawn by Magic scripts in
+layout/ as well, and every bench that holds them simulates their extraction
+with capacitance only. Figures below are from each cell's own configuration
+(signoff run, extracted, at tt, ss and ff).
+
+Sensing pair in a cross-quad
+  Two single PNPs cannot share a centroid, so each emitter line now has two
+  pnp_05v5_W3p40L3p40 units in parallel, placed as a cross-quad inside a
+  ring of twelve dummies with every terminal on VSS. Doubling both emitter
+  areas lowers VEB by about kT/q ln 2 (643.3 to 625.2 mV at tt, pair alone)
+  and leaves ΔVEB within 0.05 mV, so the fixed transfer was fitted again
+  (scripts/fit_temperature.py on the model bench at tt with the extracted
+  sensor and bias): the codes rose by about 11 to 17 LSB over 0 to 70 C.
+  Each emitter line crosses the array on two metal2 tracks in the order e1
+  e2 e1 e2, so the lines have the same layers, lengths and neighbours.
+
+bias_dist's 1:8 as one column
+  A 3 by 3 block of 21 um long devices spreads the units further apart than
+  one column does, so the nine units sit in one column (dummy, four IE2
+  units, the IE1 unit, four IE2 units, dummy), each cascode beside its main
+  device in the same order. Cause of the first Magic errors (LU.3): with one
+  N-well tap column at the left edge, the cascodes and the right halves of
+  the mains were more than 15 um from a tap. Fix: a second tap column on the
+  right, joined to the first by a metal1 bar.
+
+bias_core's resistor as five meanders
+  The first drawing took the resistor from 49 unit bodies of 2.6 um in
+  series, in the schematic and in the layout. Each res_xhigh_po body costs a
+  whole-macro run about as much as 25 transistors (see 'Where a
+  conversion's time goes'), so 44 more bodies would have added about half
+  an hour to every conversion. Fix: each segment is one body drawn as a
+  meander of identical 2.43 by 0.69 um strips at one pitch (34, 8, 4, 2 and
+  1 strips), joined by poly turns, in one block with floating dummy strips
+  at its ends. The kit's snake generator could not serve: its end strips
+  come out 0.52 um longer than the inner ones, and it puts no metal over its
+  contacts. Plain U-turns extract at -0.21 um each, which made the 7 to 8
+  step 3.97%; each turn now stands 0.185 um past the strip ends, so that it
+  extracts as 0.16 um, the length of one pair of contact heads, and every
+  segment extracts as its strip count times 2.59 um. Silicon may read a
+  turn a few hundredths of a micron longer than Magic does (an estimate).
+  The planted layout faults paint a contacted poly strap across one turn of
+  R8, which LVS and the row's step check both catch.
+
+Comparator drawn symmetric
+  The input devices sit in one mirror-image row (dummy, 1PA, 1NA, 2P | 2N,
+  1PB, 1NB, dummy), the eight degeneration segments in the same slot order
+  below them, and the latch and resets mirrored about the same axis. Cause
+  of the first layout's own -8 mV: the offset device's connecting metal had
+  no counterpart on the other side, and one phic line on the axis passed
+  over the crossings. Fix: a mirrored copy of that metal, trimmed to balance,
+  and phic on two lines off the axis. Without the offset device the
+  extraction decides within 0.7 mV of zero.
+
+Benches that named schematic devices
+  The trim bench's stack margins, the model's resistor probe and the noise
+  bench's resistor list named bias_core's and bias_dist's devices as the
+  schematic does (xcore.xmo0, xcore.xr0), and the extraction names them X8 or
+  X69 and splits a device into its fingers. measure/extracted.py finds each
+  schematic device again in the netlist that the bench runs, by its model
+  and its nets; where the extraction lost a net's name (the eight IE2 units'
+  middle nodes), it binds the net once, through the device that pins it
+  down, so each unit keeps its own cascode.
+
 Model
 -----
 
@@ -413,9 +549,15 @@ A fault that the one-point trim absorbs
   moves μ by μ(1-μ)ε, which changes by under 1.5% over 0 to 70 C, so the
   trim removes it and temperature_error read 0.44 C at tt and 0.51 C at ss,
   as without the fault. Moving the IE1 cascode's gate onto gate_p left
-  0.46 to 0.56 C. The planted fault is therefore an IE2 unit drawn with
+  0.46 to 0.56 C. The planted fault was therefore an IE2 unit drawn with
   L = 2 in place of L = 20, which gives IE2/IE1 of about 18 and 2.39 to
-  2.73 C after trim at the three corners.
+  2.73 C after trim at the three corners. Once bias_dist was drawn, a slip
+  in the schematic alone no longer reached the benches, which simulate the
+  extraction, and a unit 2 um long does not fit the drawing's 20 um row. The
+  fault is now IE2's eighth unit joined to the ie1 line in the schematic and
+  the drawing alike (IE2/IE1 of 3.5): temperature_error reads 2.63 C at tt
+  (model bench on a patched copy, signoff sim). The start-up fault likewise
+  ties C1's top plate to VSS in both.
 
 Noise
 -----

@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure import extracted
+
 NOMINAL_NA = 250.0
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 35.0
@@ -129,6 +131,24 @@ def input_stacks(nodes):
     return cards
 
 
+def stack_vectors(netlist):
+    """The device vector of each stack, found again in an extracted bias_core or bias_dist."""
+    text = Path(netlist).read_text()
+    found = {}
+    for prefix, cell in (("xcore", "bias_core"), ("xdist", "bias_dist")):
+        schematic = extracted.SCHEMATICS / f"{cell}.spice"
+        if not schematic.exists():
+            raise SimulationError(f"{schematic} is missing, run make netlists")
+        found[prefix] = extracted.mapping(text, schematic.read_text(), cell)
+    vectors = {}
+    for figure, name, device in STACKS:
+        prefix, instance = name.split(".")
+        if instance not in found[prefix]:
+            raise SimulationError(f"no device of {netlist} stands for {name}")
+        vectors[figure] = f"@m.{prefix}.{found[prefix][instance].lower()}.msky130_fd_pr__{device}"
+    return vectors
+
+
 def _circuit(netlist, vdd, code):
     lines = [f".include {Path(netlist).resolve()}", "",
              "* supply, power-down release and trim pins",
@@ -169,12 +189,12 @@ def search_deck(header, netlist, workdir):
 
 def point_deck(header, netlist, workdir, code, vdd, temp, name="trim_point"):
     """One pd release with the code set, measuring currents, emitter voltages and stack margins."""
-    probes = []
-    for figure, instance, device in STACKS:
-        vector = f"@m.{instance}.msky130_fd_pr__{device}"
+    probes, saves = [], []
+    for figure, vector in stack_vectors(netlist).items():
         probes += [f"let margin_{figure}_v = abs({vector}[vds]) - abs({vector}[vdsat])",
                    f"meas tran margin_{figure} find margin_{figure}_v at={FINAL:g}"]
-    saves = " ".join(f"@m.{instance}.msky130_fd_pr__{device}[{part}]" for _, instance, device in STACKS for part in ("vds", "vdsat"))
+        saves += [f"{vector}[vds]", f"{vector}[vdsat]"]
+    saves = " ".join(saves)
     lines = [f"* bias point at code {code}, {vdd:g} V and {temp:g} C", *_models(header, vdd, temp),
              *_circuit(netlist, vdd, code), "", ".control", "set num_threads=1",
              f"save i(vmaster) i(vie1) i(vie2) e1 e2 xcore.gate_p xcore.gate_n {saves}",

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from pathlib import Path
 
 import klayout.lay as lay
 
@@ -29,6 +30,6 @@ def render(cell, width=640, height=480):
 
 
 if __name__ == "__main__":
-    cells = sys.argv[1:] or ["ota1", "cmfb1", "cap_array1"]
+    cells = sys.argv[1:] or [path.stem for path in sorted(Path(ROOT, "layout").glob("*.tcl"))]
     for name in cells:
         render(name)

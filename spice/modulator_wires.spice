@@ -1,6 +1,7 @@
 * modulator wire loads
 .subckt modulator_wires phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db dsamp dsampb dmove dmoveb vsamp vsampb vmove vmoveb phic sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 chop chopb rst rstb x1p x1n x2p x2n bs bsb VSS
-* Estimated from a floorplan of about 400 x 300 um at 0.15 fF/um of metal 1 to 3 over substrate.
+* Estimated from a floorplan of about 400 x 300 um at 0.15 fF/um of metal 1 to 3 over substrate,
+* for the routes between blocks only; the wiring inside the comparator comes from its extraction.
 * phase_gen to int1, int2 and both CMFBs, 250 um
 cw_phi1 phi1 VSS 37.5f
 cw_phi1b phi1b VSS 37.5f

@@ -1,7 +1,8 @@
 * padtempadc analog wire loads
 .subckt padtempadc_analog_wires imaster ie1 ie2 iota1 iota2 ivcm e1 e2 vcm VSS
 * ie1 and ie2 are the emitter lines at bias_dist, e1 and e2 the same lines at int1
-* Estimated at 0.15 fF/um of metal 1 to 3 over substrate.
+* Estimated at 0.15 fF/um of metal 1 to 3 over substrate, for the routes between blocks only;
+* the wiring inside a drawn cell (bias_core, bias_dist, pnp_pair) comes from its extraction.
 * bias_core to bias_dist, 60 um
 cw_imaster imaster VSS 9f
 * bias_dist to the sensor, 80 um

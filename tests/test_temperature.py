@@ -16,8 +16,10 @@ class Temperature(unittest.TestCase):
             self.assertAlmostEqual(temperature.temperature_c(round(code)), temp, delta=0.25)
 
     def test_rises_with_the_code(self):
-        self.assertLess(temperature.temperature_c(910), temperature.temperature_c(1117))
-        self.assertAlmostEqual(temperature.temperature_c(1117) - temperature.temperature_c(910), 70, delta=0.5)
+        # the codes of the fit's end points, which scripts/fit_temperature.py writes at 0 and 70 C
+        low, high = (round(code) for _, code in (temperature_fit.POINTS[0], temperature_fit.POINTS[-1]))
+        self.assertLess(temperature.temperature_c(low), temperature.temperature_c(high))
+        self.assertAlmostEqual(temperature.temperature_c(high) - temperature.temperature_c(low), 70, delta=0.5)
 
     def test_out_of_range_or_not_a_code_fails(self):
         for code in (-1, 2048, 990.4, "990", None, True):

@@ -81,52 +81,52 @@ C {lab_pin.sym} 1400 890 0 1 {name=l23 sig_type=std_logic lab=cascode_2}
 N 1400 840 1440 840 {lab=VSS}
 C {lab_pin.sym} 1440 840 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {16 x 8/1, K = 8 times MC1, keeps MN2 drain off the supply} 1280 900 0 0 0.2 0.2 {}
-T {Resistor R = 279k + (15 - code) x 8.2k, whose segments the trim bits short, so with the output units each step is about 5%} 60 1020 0 0 0.25 0.25 {}
+T {Resistor: five serpentines of 2.43/0.69 strips, 34 fixed and 8, 4, 2 and 1 that the trim bits short; R = 278k + (15 - code) x 8.2k, so with the output units each step is about 5%. Each L is the one that Magic extracts for its serpentine} 60 1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 120 1320 0 0 {name=R0
-W=0.69 L=88 model=res_xhigh_po spiceprefix=X mult=1}
+W=0.69 L=88.06 model=res_xhigh_po spiceprefix=X mult=1}
 N 120 1290 120 1270 {lab=res_top}
 C {lab_pin.sym} 120 1270 0 1 {name=l25 sig_type=std_logic lab=res_top}
 N 120 1350 120 1370 {lab=res_8}
 C {lab_pin.sym} 120 1370 0 1 {name=l26 sig_type=std_logic lab=res_8}
 N 100 1320 60 1320 {lab=VSS}
 C {lab_pin.sym} 60 1320 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {88/0.69, 279 kOhm fixed part} 20 1380 0 0 0.2 0.2 {}
+T {34 strips, 88.06/0.69, 278 kOhm fixed part} 20 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 540 1320 0 0 {name=R8
-W=0.69 L=20.8 model=res_xhigh_po spiceprefix=X mult=1}
+W=0.69 L=20.72 model=res_xhigh_po spiceprefix=X mult=1}
 N 540 1290 540 1270 {lab=res_8}
 C {lab_pin.sym} 540 1270 0 1 {name=l28 sig_type=std_logic lab=res_8}
 N 540 1350 540 1370 {lab=res_4}
 C {lab_pin.sym} 540 1370 0 1 {name=l29 sig_type=std_logic lab=res_4}
 N 520 1320 480 1320 {lab=VSS}
 C {lab_pin.sym} 480 1320 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {20.8/0.69, 8 x 8.2 kOhm, shorted by trim3} 440 1380 0 0 0.2 0.2 {}
+T {8 strips, 20.72/0.69, shorted by trim3} 440 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 960 1320 0 0 {name=R4
-W=0.69 L=10.4 model=res_xhigh_po spiceprefix=X mult=1}
+W=0.69 L=10.36 model=res_xhigh_po spiceprefix=X mult=1}
 N 960 1290 960 1270 {lab=res_4}
 C {lab_pin.sym} 960 1270 0 1 {name=l31 sig_type=std_logic lab=res_4}
 N 960 1350 960 1370 {lab=res_2}
 C {lab_pin.sym} 960 1370 0 1 {name=l32 sig_type=std_logic lab=res_2}
 N 940 1320 900 1320 {lab=VSS}
 C {lab_pin.sym} 900 1320 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {10.4/0.69, 4 x 8.2 kOhm, shorted by trim2} 860 1380 0 0 0.2 0.2 {}
+T {4 strips, 10.36/0.69, shorted by trim2} 860 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1380 1320 0 0 {name=R2
-W=0.69 L=5.2 model=res_xhigh_po spiceprefix=X mult=1}
+W=0.69 L=5.18 model=res_xhigh_po spiceprefix=X mult=1}
 N 1380 1290 1380 1270 {lab=res_2}
 C {lab_pin.sym} 1380 1270 0 1 {name=l34 sig_type=std_logic lab=res_2}
 N 1380 1350 1380 1370 {lab=res_1}
 C {lab_pin.sym} 1380 1370 0 1 {name=l35 sig_type=std_logic lab=res_1}
 N 1360 1320 1320 1320 {lab=VSS}
 C {lab_pin.sym} 1320 1320 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {5.2/0.69, 2 x 8.2 kOhm, shorted by trim1} 1280 1380 0 0 0.2 0.2 {}
+T {2 strips, 5.18/0.69, shorted by trim1} 1280 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1800 1320 0 0 {name=R1
-W=0.69 L=2.6 model=res_xhigh_po spiceprefix=X mult=1}
+W=0.69 L=2.59 model=res_xhigh_po spiceprefix=X mult=1}
 N 1800 1290 1800 1270 {lab=res_1}
 C {lab_pin.sym} 1800 1270 0 1 {name=l37 sig_type=std_logic lab=res_1}
 N 1800 1350 1800 1370 {lab=VSS}
 C {lab_pin.sym} 1800 1370 0 1 {name=l38 sig_type=std_logic lab=VSS}
 N 1780 1320 1740 1320 {lab=VSS}
 C {lab_pin.sym} 1740 1320 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {2.6/0.69, 8.2 kOhm, shorted by trim0} 1700 1380 0 0 0.2 0.2 {}
+T {1 strip, 2.59/0.69, 8.2 kOhm, shorted by trim0} 1700 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1560 0 0 {name=MS8
 L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 140 1530 140 1510 {lab=res_8}

@@ -10,7 +10,7 @@ C {ipin.sym} -300 40 0 0 {name=p2 lab=ivcm}
 C {opin.sym} -300 80 0 1 {name=p3 lab=vcm}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
-T {Divider: two equal strings of 8 repeated 0.35/150 segments, about 9 MOhm each, 100 nA at 1.8 V} 60 60 0 0 0.25 0.25 {}
+T {Divider: two equal 0.35/1200 resistors, about 9 MOhm each, 100 nA at 1.8 V. One instance a half, because each res_xhigh_po costs the whole-macro runs as much as about 25 transistors} 60 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 360 0 0 {name=MS
 L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 140 390 140 410 {lab=divider_top}
@@ -23,149 +23,23 @@ N 140 360 180 360 {lab=VDD}
 C {lab_pin.sym} 180 360 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {0.42/0.5, opens the divider while pd is high} 20 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 540 360 0 0 {name=R1
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+W=0.35 L=1200 model=res_xhigh_po spiceprefix=X mult=1}
 N 540 330 540 310 {lab=divider_top}
 C {lab_pin.sym} 540 310 0 1 {name=l5 sig_type=std_logic lab=divider_top}
-N 540 390 540 410 {lab=upper_1}
-C {lab_pin.sym} 540 410 0 1 {name=l6 sig_type=std_logic lab=upper_1}
+N 540 390 540 410 {lab=reference}
+C {lab_pin.sym} 540 410 0 1 {name=l6 sig_type=std_logic lab=reference}
 N 520 360 480 360 {lab=VSS}
 C {lab_pin.sym} 480 360 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {upper string, 0.35/150, 1.1 MOhm} 440 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 360 0 0 {name=R2
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 960 330 960 310 {lab=upper_1}
-C {lab_pin.sym} 960 310 0 1 {name=l8 sig_type=std_logic lab=upper_1}
-N 960 390 960 410 {lab=upper_2}
-C {lab_pin.sym} 960 410 0 1 {name=l9 sig_type=std_logic lab=upper_2}
-N 940 360 900 360 {lab=VSS}
-C {lab_pin.sym} 900 360 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {upper string, 0.35/150, 1.1 MOhm} 860 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1380 360 0 0 {name=R3
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 1380 330 1380 310 {lab=upper_2}
-C {lab_pin.sym} 1380 310 0 1 {name=l11 sig_type=std_logic lab=upper_2}
-N 1380 390 1380 410 {lab=upper_3}
-C {lab_pin.sym} 1380 410 0 1 {name=l12 sig_type=std_logic lab=upper_3}
-N 1360 360 1320 360 {lab=VSS}
-C {lab_pin.sym} 1320 360 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {upper string, 0.35/150, 1.1 MOhm} 1280 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1800 360 0 0 {name=R4
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 1800 330 1800 310 {lab=upper_3}
-C {lab_pin.sym} 1800 310 0 1 {name=l14 sig_type=std_logic lab=upper_3}
-N 1800 390 1800 410 {lab=upper_4}
-C {lab_pin.sym} 1800 410 0 1 {name=l15 sig_type=std_logic lab=upper_4}
-N 1780 360 1740 360 {lab=VSS}
-C {lab_pin.sym} 1740 360 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {upper string, 0.35/150, 1.1 MOhm} 1700 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2220 360 0 0 {name=R5
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 2220 330 2220 310 {lab=upper_4}
-C {lab_pin.sym} 2220 310 0 1 {name=l17 sig_type=std_logic lab=upper_4}
-N 2220 390 2220 410 {lab=upper_5}
-C {lab_pin.sym} 2220 410 0 1 {name=l18 sig_type=std_logic lab=upper_5}
-N 2200 360 2160 360 {lab=VSS}
-C {lab_pin.sym} 2160 360 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {upper string, 0.35/150, 1.1 MOhm} 2120 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 120 600 0 0 {name=R6
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 120 570 120 550 {lab=upper_5}
-C {lab_pin.sym} 120 550 0 1 {name=l20 sig_type=std_logic lab=upper_5}
-N 120 630 120 650 {lab=upper_6}
-C {lab_pin.sym} 120 650 0 1 {name=l21 sig_type=std_logic lab=upper_6}
-N 100 600 60 600 {lab=VSS}
-C {lab_pin.sym} 60 600 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {upper string, 0.35/150, 1.1 MOhm} 20 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 540 600 0 0 {name=R7
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 540 570 540 550 {lab=upper_6}
-C {lab_pin.sym} 540 550 0 1 {name=l23 sig_type=std_logic lab=upper_6}
-N 540 630 540 650 {lab=upper_7}
-C {lab_pin.sym} 540 650 0 1 {name=l24 sig_type=std_logic lab=upper_7}
-N 520 600 480 600 {lab=VSS}
-C {lab_pin.sym} 480 600 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {upper string, 0.35/150, 1.1 MOhm} 440 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 600 0 0 {name=R8
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 960 570 960 550 {lab=upper_7}
-C {lab_pin.sym} 960 550 0 1 {name=l26 sig_type=std_logic lab=upper_7}
-N 960 630 960 650 {lab=reference}
-C {lab_pin.sym} 960 650 0 1 {name=l27 sig_type=std_logic lab=reference}
-N 940 600 900 600 {lab=VSS}
-C {lab_pin.sym} 900 600 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {upper string, 0.35/150, 1.1 MOhm} 860 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1380 600 0 0 {name=R9
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+T {upper half, 0.35/1200 in one meander, 9 MOhm} 440 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1380 600 0 0 {name=R2
+W=0.35 L=1200 model=res_xhigh_po spiceprefix=X mult=1}
 N 1380 570 1380 550 {lab=reference}
 C {lab_pin.sym} 1380 550 0 1 {name=l29 sig_type=std_logic lab=reference}
-N 1380 630 1380 650 {lab=lower_1}
-C {lab_pin.sym} 1380 650 0 1 {name=l30 sig_type=std_logic lab=lower_1}
+N 1380 630 1380 650 {lab=VSS}
+C {lab_pin.sym} 1380 650 0 1 {name=l30 sig_type=std_logic lab=VSS}
 N 1360 600 1320 600 {lab=VSS}
 C {lab_pin.sym} 1320 600 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {lower string, 0.35/150, 1.1 MOhm} 1280 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1800 600 0 0 {name=R10
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 1800 570 1800 550 {lab=lower_1}
-C {lab_pin.sym} 1800 550 0 1 {name=l32 sig_type=std_logic lab=lower_1}
-N 1800 630 1800 650 {lab=lower_2}
-C {lab_pin.sym} 1800 650 0 1 {name=l33 sig_type=std_logic lab=lower_2}
-N 1780 600 1740 600 {lab=VSS}
-C {lab_pin.sym} 1740 600 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {lower string, 0.35/150, 1.1 MOhm} 1700 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2220 600 0 0 {name=R11
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 2220 570 2220 550 {lab=lower_2}
-C {lab_pin.sym} 2220 550 0 1 {name=l35 sig_type=std_logic lab=lower_2}
-N 2220 630 2220 650 {lab=lower_3}
-C {lab_pin.sym} 2220 650 0 1 {name=l36 sig_type=std_logic lab=lower_3}
-N 2200 600 2160 600 {lab=VSS}
-C {lab_pin.sym} 2160 600 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {lower string, 0.35/150, 1.1 MOhm} 2120 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 120 840 0 0 {name=R12
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 120 810 120 790 {lab=lower_3}
-C {lab_pin.sym} 120 790 0 1 {name=l38 sig_type=std_logic lab=lower_3}
-N 120 870 120 890 {lab=lower_4}
-C {lab_pin.sym} 120 890 0 1 {name=l39 sig_type=std_logic lab=lower_4}
-N 100 840 60 840 {lab=VSS}
-C {lab_pin.sym} 60 840 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {lower string, 0.35/150, 1.1 MOhm} 20 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 540 840 0 0 {name=R13
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 540 810 540 790 {lab=lower_4}
-C {lab_pin.sym} 540 790 0 1 {name=l41 sig_type=std_logic lab=lower_4}
-N 540 870 540 890 {lab=lower_5}
-C {lab_pin.sym} 540 890 0 1 {name=l42 sig_type=std_logic lab=lower_5}
-N 520 840 480 840 {lab=VSS}
-C {lab_pin.sym} 480 840 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {lower string, 0.35/150, 1.1 MOhm} 440 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 840 0 0 {name=R14
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 960 810 960 790 {lab=lower_5}
-C {lab_pin.sym} 960 790 0 1 {name=l44 sig_type=std_logic lab=lower_5}
-N 960 870 960 890 {lab=lower_6}
-C {lab_pin.sym} 960 890 0 1 {name=l45 sig_type=std_logic lab=lower_6}
-N 940 840 900 840 {lab=VSS}
-C {lab_pin.sym} 900 840 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {lower string, 0.35/150, 1.1 MOhm} 860 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1380 840 0 0 {name=R15
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 1380 810 1380 790 {lab=lower_6}
-C {lab_pin.sym} 1380 790 0 1 {name=l47 sig_type=std_logic lab=lower_6}
-N 1380 870 1380 890 {lab=lower_7}
-C {lab_pin.sym} 1380 890 0 1 {name=l48 sig_type=std_logic lab=lower_7}
-N 1360 840 1320 840 {lab=VSS}
-C {lab_pin.sym} 1320 840 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {lower string, 0.35/150, 1.1 MOhm} 1280 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1800 840 0 0 {name=R16
-W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-N 1800 810 1800 790 {lab=lower_7}
-C {lab_pin.sym} 1800 790 0 1 {name=l50 sig_type=std_logic lab=lower_7}
-N 1800 870 1800 890 {lab=VSS}
-C {lab_pin.sym} 1800 890 0 1 {name=l51 sig_type=std_logic lab=VSS}
-N 1780 840 1740 840 {lab=VSS}
-C {lab_pin.sym} 1740 840 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {lower string, 0.35/150, 1.1 MOhm} 1700 900 0 0 0.2 0.2 {}
+T {lower half, 0.35/1200 in one meander, 9 MOhm} 1280 660 0 0 0.2 0.2 {}
 T {Buffer: lvt input pair on 100 nA from ivcm, the load capacitor sets its single pole near 120 kHz} 60 1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1320 0 0 {name=MNI
 L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -39,11 +39,15 @@ at a few nanoamps.
 
 ## Results
 
-The first integrator's core is drawn: ota1, cmfb1 and cap_array1 are Magic
-layouts, and every bench that holds them simulates their extraction
-(capacitance only). The other blocks are simulated from their xschem schematics
-with the kit's models, junction areas and the estimated wire loads of `spice/`,
-so signoff reports each row as met on the schematic. Unless a row says
+Seven leaf cells are drawn: the first integrator's core (ota1, cmfb1 and
+cap_array1), the sensing front end (pnp_pair, bias_dist and bias_core) and the
+comparator are Magic layouts, and every bench that holds them simulates their
+extraction (capacitance only). The whole-macro runs take the front end's
+extraction with each transistor's fingers merged into one device (see CPU time
+below). The other blocks (vcm_gen, phase_gen, sw_int1, int2, logic_switch and
+logic_hold) are simulated from their xschem schematics with the kit's models,
+junction areas and the estimated wire loads of `spice/`, so signoff reports
+each row as met on the schematic. Unless a row says
 otherwise, the figures are from the run of .ci/run on a clean clone of commit
 d7a92ed, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V,
 70 C). "int1 core extracted" marks the rows whose bench holds the three drawn
@@ -100,15 +104,28 @@ Each drawn cell is also signed off alone, extracted, by its own configuration:
 | ota1 | ota1_phase_margin into its switched-capacitor load (ota1_load bench) | 61.3 to 67.5 deg | 919.5 um² |
 | cmfb1 | cmfb1_sense: cmc against vref plus the outputs' common mode less vcm, at most 20 mV | 6.8 to 12.8 mV | 705.7 um² |
 | cap_array1 | cap_array1_match: top-plate capacitance, one side against the other, at most 0.5% | 0% (tp and tn 1880.1 fF, sp and sn 730.9 fF at tt) | 11,252 um² |
+| pnp_pair | pnp_pair_delta: ΔVEB at 0.25 and 2 uA over (kT/q) ln 8, less 1, within 0.7 to 1.7% | PNP_ROW | 6,908 um² |
+| bias_dist | bias_dist_ratio: IE2/IE1 against 8, within 0.5%, into the extracted pair | DIST_ROW | 3,502 um² |
+| bias_core | bias_core_master: master current at the nearest of the 16 codes at 35 C, at most 3% from 250 nA, with every step 4 to 6% | CORE_ROW | 9,635 um² |
+| comparator | comparator_offset: x2 at which bs changes, x1 at zero, -20 mV within 3 mV (the offset device's preference diluted by the wiring) | COMP_ROW | 1,468 um² |
 
 Each has zero DRC errors in the kit's KLayout deck and in Magic's full rules and
-an LVS match, as `signoff run` judges them, and cap_array1's configuration plants
+an LVS match, as `signoff run` judges them. cap_array1's configuration plants
 a layout fault (an integration unit marked as an input unit in the script's site
-map) that LVS catches.
+map) that LVS catches, and bias_core's plants a poly strap across one turn of a
+trim segment, which LVS and the row's step check both catch. The pair is a
+cross-quad of two pnp_05v5 units a side in a ring of twelve dummies, the 1:8
+units of bias_dist sit in one column with dummies at its ends, bias_core's
+resistor is five meanders of identical 2.43 um strips (34, 8, 4, 2 and 1), and
+the comparator's inputs, degeneration and latch are mirrored about its axis.
 
 ![ota1](doc/plots/ota1_layout.png)
 ![cmfb1](doc/plots/cmfb1_layout.png)
 ![cap_array1](doc/plots/cap_array1_layout.png)
+![pnp_pair](doc/plots/pnp_pair_layout.png)
+![bias_dist](doc/plots/bias_dist_layout.png)
+![bias_core](doc/plots/bias_core_layout.png)
+![comparator](doc/plots/comparator_layout.png)
 
 The pictures are drawn by `scripts/plot_layout.py` from the GDS that `make
 layout` writes.
@@ -370,7 +387,9 @@ matplotlib`); nothing in CI imports it.
 
 The project needs `signoff`, the sign-off command installed on the CI machine.
 `make test` ends with `signoff run` on each drawn cell's configuration
-(`signoff/ota1.toml`, `signoff/cmfb1.toml`, `signoff/cap_array1.toml`) and then
+(`signoff/ota1.toml`, `signoff/cmfb1.toml`, `signoff/cap_array1.toml`,
+`signoff/pnp_pair.toml`, `signoff/bias_dist.toml`, `signoff/bias_core.toml`,
+`signoff/comparator.toml`) and then
 on `signoff/padtempadc.toml`, whose last line is the verdict. Only SIGNOFF PASS is
 signed off. In the run of .ci/run on a clean clone of commit d7a92ed every
 configuration ended in SIGNOFF PASS: the three cells', with cap_array1's planted
@@ -392,14 +411,16 @@ clock edges (logic_supply_droop, at most 5%), and the time by which the
 logic's supply reaches 95% of VDD before its reset lets go (logic_supply_ready,
 at least 0). Five planted faults are patches that the sign-off applies to a
 copy: a start-up kick capacitor tied to VSS, a chopper stuck in one state, an
-IE2 mirror unit drawn with L = 2 in place of L = 20 (which the model bench's
-parameters carry into temperature_error), the logic switch's gate driven from
+IE2 mirror unit whose drain is joined to the ie1 line, in the schematic and the
+drawing alike (which the model bench's parameters carry from the extraction into
+temperature_error), the logic switch's gate driven from
 pd in place of its complement (which the sleep bench catches), and a stale
 reset-cycle bit summed into the filter.
 
-The whole-macro benches run Gear integration at reltol 1e-4 with device bypass
-and steps of at most 1 us. The design notes keep the comparison with 50 ns steps
-that chose these settings.
+The whole-macro benches run Gear integration at reltol 1e-4 with device bypass,
+KLU and steps of at most 1 us. The design notes keep the comparison with 50 ns
+steps that chose these settings, and the trials of looser truncation tolerances
+that moved latches outside their windows.
 
 ## CPU time
 

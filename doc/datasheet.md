@@ -195,9 +195,9 @@ Figures from the run of .ci/run on a clean clone of commit d7a92ed. The last col
 <!-- end of results table -->
 
 "Schematic" means a transistor run of the xschem schematics with the kit's
-models, junction areas and estimated wire loads; in benches that hold ota1,
-cmfb1 and cap_array1 these three are their extracted layouts (capacitance
-only). "Model" means the real-number model with parameters from block runs at
+models, junction areas and estimated wire loads; in benches that hold a
+drawn cell (ota1, cmfb1, cap_array1, pnp_pair, bias_dist, bias_core and the
+comparator) that cell is its extracted layout (capacitance only). "Model" means the real-number model with parameters from block runs at
 the same corner; signoff writes "met on the schematic" for the model rows too,
 because those block runs are schematic. The logic and flow rows run once, with
 no analog corner, and are filed under tt_1v80_27C. The noise row is an estimate from .noise, because ngspice has
@@ -215,18 +215,24 @@ the CI run of commit d7a92ed (code 990).
 | Schematic | every block, xschem leaf cells and SPICE levels above them | `xschem/`, `spice/` |
 | Symbol | the whole macro with its pins | `xschem/padtempadc.sym` |
 | Layout, first integrator core | ota1, cmfb1 and cap_array1 drawn, DRC and LVS clean, extracted with capacitance | `layout/` (`make layout`) |
+| Layout, sensing front end and comparator | pnp_pair (cross-quad in a ring of dummies), bias_dist (1:8 units in one column with dummies), bias_core (matched pair and mirror, five resistor meanders of unit strips) and the comparator (mirror-symmetric), drawn, DRC and LVS clean, extracted with capacitance; the macro's runs take the front end's extraction with each transistor's fingers merged (`scripts/merge_fingers.py`) | `layout/` (`make layout`) |
 | Real-number model | SystemVerilog, runs in Icarus and Verilator | `rtl/padtempadc_model.sv` |
 | Control logic | SystemVerilog RTL and its sky130_fd_sc_hd netlist, hardened by the OpenROAD flow | `rtl/padtempadc_ctrl.sv`, `flow/` (`make flow`) |
 | Logic supply switch and output holds | logic_switch and logic_hold, xschem leaf cells | `xschem/` |
-| Layout of the other blocks and of the whole macro | not drawn yet | |
+| Layout of the other blocks (vcm_gen, phase_gen, sw_int1, int2, logic_switch, logic_hold) and of the whole macro | not drawn yet | |
 | Abstract (LEF) and timing (Liberty) views of the macro | not made yet | |
 | SPICE view of the whole macro | `spice/padtempadc.spice`, which takes the logic as the subcircuit padtempadc_logic; the benches co-simulate it through d_cosim | `spice/` |
 
-The layout of the first integrator's core:
+The drawn cells, the first integrator's core and then the front end and the
+comparator:
 
 ![ota1](plots/ota1_layout.png)
 ![cmfb1](plots/cmfb1_layout.png)
 ![cap_array1](plots/cap_array1_layout.png)
+![pnp_pair](plots/pnp_pair_layout.png)
+![bias_dist](plots/bias_dist_layout.png)
+![bias_core](plots/bias_core_layout.png)
+![comparator](plots/comparator_layout.png)
 
 ## Model
 
