@@ -193,7 +193,20 @@ Where a conversion's time goes
   its 20 minutes: the remaining cost is the points of the bursts, which only
   a phase generator with fewer gates in series would cut, and the resistor
   bodies of bias_core, the comparator, phase_gen's delays and logic_switch.
-  CONV_CPU_FIGURES
+  With the four cells of the front end and the comparator drawn, their
+  extractions add 415 more capacitors (bias_core 122, bias_dist 156,
+  pnp_pair 3, the comparator 134) and split bias_core's 27 transistors into
+  188 fingers, which cost a four-cycle run 18% (110 s against 93 s with
+  bias_core's schematic). scripts/merge_fingers.py writes the front end's
+  extraction with each transistor's fingers as one device with mult and m,
+  as the schematic has them, and drops devices with every terminal on one
+  net (the pair's twelve dummy PNPs); each cell's own configuration keeps
+  signoff's extraction. The trim bench gives the same figures on both
+  (bias_trim 1.2174% at tt). A conversion now takes 38.4 (tt), 38.4 (ss)
+  and 37.4 (ff) minutes of one core and a wake run 4.5 to 4.6 minutes
+  (signoff sim at each corner on commit 10c05d1, three runs sharing eight
+  cores), against 69.4 to 75.8 and 12.4 to 13.2 minutes in the CI run of
+  commit d7a92ed. It stays on the pending list (conv_cpu_time).
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs

@@ -104,10 +104,10 @@ Each drawn cell is also signed off alone, extracted, by its own configuration:
 | ota1 | ota1_phase_margin into its switched-capacitor load (ota1_load bench) | 61.3 to 67.5 deg | 919.5 um² |
 | cmfb1 | cmfb1_sense: cmc against vref plus the outputs' common mode less vcm, at most 20 mV | 6.8 to 12.8 mV | 705.7 um² |
 | cap_array1 | cap_array1_match: top-plate capacitance, one side against the other, at most 0.5% | 0% (tp and tn 1880.1 fF, sp and sn 730.9 fF at tt) | 11,252 um² |
-| pnp_pair | pnp_pair_delta: ΔVEB at 0.25 and 2 uA over (kT/q) ln 8, less 1, within 0.7 to 1.7% | PNP_ROW | 6,908 um² |
-| bias_dist | bias_dist_ratio: IE2/IE1 against 8, within 0.5%, into the extracted pair | DIST_ROW | 3,502 um² |
-| bias_core | bias_core_master: master current at the nearest of the 16 codes at 35 C, at most 3% from 250 nA, with every step 4 to 6% | CORE_ROW | 9,635 um² |
-| comparator | comparator_offset: x2 at which bs changes, x1 at zero, -20 mV within 3 mV (the offset device's preference diluted by the wiring) | COMP_ROW | 1,468 um² |
+| pnp_pair | pnp_pair_delta: ΔVEB at 0.25 and 2 uA over (kT/q) ln 8, less 1, within 0.7 to 1.7% | 1.19 to 1.21% | 6,908 um² |
+| bias_dist | bias_dist_ratio: IE2/IE1 against 8, within 0.5%, into the extracted pair | -0.0049 to -0.0052% | 3,502 um² |
+| bias_core | bias_core_master: master current at the nearest of the 16 codes at 35 C, at most 3% from 250 nA, with every step 4 to 6% | 0.70 (tt, code 6) to 1.96% (ff, code 2) | 9,635 um² |
+| comparator | comparator_offset: x2 at which bs changes, x1 at zero, -20 mV within 3 mV (the offset device's preference diluted by the wiring) | -20.60 (ss) to -18.89 mV (ff) | 1,468 um² |
 
 Each has zero DRC errors in the kit's KLayout deck and in Magic's full rules and
 an LVS match, as `signoff run` judges them. cap_array1's configuration plants
