@@ -208,6 +208,60 @@ Where a conversion's time goes
   cores), against 69.4 to 75.8 and 12.4 to 13.2 minutes in the CI run of
   commit d7a92ed. It stays on the pending list (conv_cpu_time).
 
+  Further trials on commit 5e0f36e: the conv deck that `signoff sim` wrote
+  at each corner, run outside signoff for 6, 12 or 20 cycles after the
+  release with ngspice's rusage, the bits, x1 and the latch changes read by
+  the conv bench's own measurement code.
+
+  ==============================================  ===========  ===============  ==========  =========================================
+  Trial                                           Cycles       Accepted points  Iterations  Outcome
+  ==============================================  ===========  ===============  ==========  =========================================
+  as used (trtol 1)                               12, tt       27,053           123,223     reference of the rows below
+  every res_xhigh_po body linear (diagnostic)     6, tt        11,633           -           11% less CPU (11,379 points as used)
+  comparator's dummies dropped (merge_fingers)    12, tt       27,087           123,516     1% less CPU; not kept
+  trtol 2 (set xtrtol=2)                          20, tt; ff   32,712; 32,385   159,513;    none at tt; 7 changes of bsh at ff
+                                                                                156,985
+  trtol 3                                         12, tt; ff   18,981; 18,659   97,338;     15 latch changes at tt, 6 at ff
+                                                                                94,557
+  trtol 3, pg_latch's feedback pair at L=0.15     12, tt; ff   18,624; 18,259   94,770;     31 at tt, 20 at ff
+                                                                                92,233
+  trtol 7                                         12, tt       13,888           77,546      27% less CPU; 49 latch changes
+  reltol 1e-3 with trtol 0.1                      12, tt       30,338           126,173     no gain
+  vntol 1e-5; 1e-4                                12, tt       28,392; 29,343   126,025;    no gain
+                                                                                127,477
+  ==============================================  ===========  ===============  ==========  =========================================
+
+  ngspice puts trtol back to 1 when the option asks for more (only `set
+  xtrtol` overrides it), so an `option trtol=2` run repeats the reference
+  point for point. Under trtol 7 the sel0, sel1 and chop latches changed
+  together in one step of 1.9 ns, 17 ns before en rose, with en at 0 V and
+  their inputs still: the store nodes of all three moved by 0.87 to 1.73 V
+  in that one step, which no current in the circuit accounts for. The solver
+  found the latch's other state in a step that the looser truncation test
+  let through. Under trtol 2 at ff, bsh fell from 1.98 to 0.13 V against its
+  own input in one step of 0.85 ns, 26 ns before its window opened. Stronger
+  keepers made it worse, so the truncation tolerance stays at 1.
+
+  What remains is the number of edges a cycle and the cost of a point. A
+  cycle at tt holds about 1,650 accepted points, 98% of them in the 3 us
+  after each clock edge, in four bursts of 50 to 280 points: at 0, 200, 320
+  and 440 ns after the rising edge and at 0, 200, 415 and 540 ns after the
+  falling edge, phase_gen's delays apart. Of the 2,362 points with steps
+  under 5 ns in one cycle, the node whose slope changed most lay in
+  phase_gen or on its output lines at about 1,600, in the comparator at 164,
+  in int1 at 117 and in the logic's edge load at 56. The gap of at least
+  200 ns between phi1 and phi2 that the comparator needs keeps the bursts
+  apart. A point costs about 3.3 Newton iterations with every device loaded
+  at least once (load 64% of the run, factoring 18%, solving 5%). The CPU
+  time of a run also depends on what runs beside it: the same 12-cycle run
+  took 140 to 143 s of CPU beside one other run, 155 s beside two and 218
+  to 230 s beside five. A whole conversion at tt with nothing else on the
+  machine (signoff sim on commit 5e0f36e, one thread) took 24.2 minutes
+  from the bench's start to the transient's table, against 37.9 in the CI
+  run of that commit with up to eight runs on eight cores; it gave the
+  same code, 1003. conv_cpu_time stays on the pending list with these
+  figures.
+
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs
   in phi2d moved the wrong bus or both, ota1 slewed to its rail and stayed

@@ -59,7 +59,7 @@ last code before you raise pd, because pd clears it at once.
 | Quantity | Value |
 |---|---|
 | Resolution | 11 bits, about 0.29 C per LSB at 0 C and 0.34 C at 70 C |
-| Code range over 0 to 70 C | about 910 to 1117 at tt, 1.8 V (model bench, CI run of commit d7a92ed) |
+| Code range over 0 to 70 C | about 921 to 1134 at tt, 1.8 V (model bench, signoff sim on commit 10c05d1, the fixed transfer's points) |
 | First code after a pd release | 133 rising edges of clk |
 | Conversion time | 131 cycles, 4.00 ms |
 
@@ -69,28 +69,28 @@ With pd high the bias, the mirrors, the OTAs, vcm_gen and the phase generator
 are off, every switch is held open, and a header switch cuts the supply of the
 hardened logic, whose lines are held at their reset levels from VDD. The whole
 macro then draws 5.22 nA at ff, 1.98 V, 70 C (2.38 nA at tt and 1.93 nA at ss; sleep bench,
-schematic, with the switch's drain held at VSS, CI run of commit d7a92ed). Of
-that the analog part draws 5.11 nA (pd bench).
+schematic with the drawn cells extracted, with the switch's drain held at VSS,
+CI run of commit 5e0f36e). Of that the analog part draws 5.10 nA (pd bench).
 
 After a release the logic's supply reaches 95% of VDD at least 0.78 us
 before the logic's reset lets go (row logic_supply_ready), and the bias settles
 within 2% before the first integration cycle begins, at most 93.03 us after the
-release (wake bench, schematic, both release times at every corner, CI run of
-commit d7a92ed). Through a conversion's clock edges the logic's supply stays
+release (wake bench, schematic with the drawn cells extracted, both release
+times at every corner, CI run of commit 5e0f36e). Through a conversion's clock edges the logic's supply stays
 within 2.85% of VDD (row logic_supply_droop, conv bench).
 
 ![Wake at tt](plots/wake_tt.png)
 
-The wake plot is the wake bench's record at tt in the CI run of commit d7a92ed
-(schematic). rst_int is the latched line at int1, which stays low while pd
+The wake plot is the wake bench's record at tt in the CI run of commit 5e0f36e
+(schematic with the drawn cells extracted). rst_int is the latched line at int1, which stays low while pd
 cuts phase_gen's clocks and rises when pd is released. vddl is the logic's
 switched supply and lrst its reset.
 
 ## Trim and calibration
 
 trim[3:0] sets the master bias current in steps of about 5.0% (trim bench,
-schematic, CI run of commit d7a92ed). The code that brings it nearest 250 nA at 35 C and 1.8 V leaves
-at most 2.6% at any supply and 2.9% for mismatch samples (rows bias_trim and
+extracted bias cells, CI run of commit 5e0f36e). The code that brings it nearest 250 nA at 35 C and 1.8 V leaves
+at most 2.7% at any supply and 2.7% for mismatch samples (rows bias_trim and
 bias_trim_mismatch). The current cannot be read at the pins; the benches pick
 the code by that search (6 at tt, 9 at ss and 3 at ff), and a production test
 can pick it from the macro's supply current, which follows the master current.
@@ -115,25 +115,25 @@ another temperature T0 uses the transfer's code at T0 in place of 1014.49.
 
 ![Error after trim](plots/model_error.png)
 
-Both curves are the model bench's tables from the CI run of commit d7a92ed.
+Both curves are the model bench's tables from the CI run of commit 5e0f36e.
 
-The error after the trim stays within 0.50 C at the three process corners and
-within 0.84 C for eight mismatch samples at typical, over 0 to 70 C and
-1.62 to 1.98 V (model bench, CI run of commit d7a92ed). The unrounded code
-2048·μ, trimmed by its own offset, stays within 0.11, 0.37 and 0.40 C at tt,
-ss and ff. About 0.17 C of it is
+The error after the trim stays within 0.58 C at the three process corners and
+within 0.56 C for eight mismatch samples at typical, over 0 to 70 C and
+1.62 to 1.98 V (model bench with the extracted sensor and bias, CI run of
+commit 5e0f36e). The unrounded code 2048·μ, trimmed by its own offset, stays
+within 0.11, 0.39 and 0.41 C at tt, ss and ff. About 0.17 C of it is
 the code's own rounding, at each point and at the trim point.
 
 ## Power
 
 | Quantity | Value | Source |
 |---|---|---|
-| Conversion power at tt, 1.8 V, 27 C | 12.39 uW: analog with the always-on cells 12.198, logic output cells 0.0037, logic 0.189 | schematic with the int1 core extracted, conv bench, CI run of commit d7a92ed; the logic's part is OpenSTA's estimate |
-| Conversion power at tt, 1.8 V, 37 C | 12.75 uW | the same bench by `signoff sim` at 37 C on commit d7a92ed |
-| Conversion power at ff, 1.98 V, 70 C | 16.09 uW | conv bench, CI run of commit d7a92ed |
-| Whole macro with pd high, switch's drain at VSS | tt 2.38 nA, ss 1.93 nA, ff 5.22 nA (tt at 37 C: 2.42 nA) | schematic with the int1 core extracted, sleep bench, CI run of commit d7a92ed (37 C by `signoff sim`) |
-| Analog part alone with pd high, ff, 1.98 V, 70 C | 5.11 nA | pd bench, CI run of commit d7a92ed |
-| Logic switch's leakage with its drain at VSS | tt 0.015 nA, ss 0.005 nA, ff 0.046 nA | sleep bench, CI run of commit d7a92ed |
+| Conversion power at tt, 1.8 V, 27 C | 12.41 uW: analog with the always-on cells 12.209, logic output cells 0.0039, logic 0.193 | schematic with the drawn cells extracted, conv bench, CI run of commit 5e0f36e; the logic's part is OpenSTA's estimate |
+| Conversion power at tt, 1.8 V, 37 C | 12.75 uW | the same bench by `signoff sim` at 37 C on commit d7a92ed, before the front end was drawn; not run again |
+| Conversion power at ff, 1.98 V, 70 C | 16.11 uW | conv bench, CI run of commit 5e0f36e |
+| Whole macro with pd high, switch's drain at VSS | tt 2.38 nA, ss 1.93 nA, ff 5.22 nA (tt at 37 C: 2.42 nA) | schematic with the drawn cells extracted, sleep bench, CI run of commit 5e0f36e (37 C by `signoff sim` on commit d7a92ed) |
+| Analog part alone with pd high, ff, 1.98 V, 70 C | 5.10 nA | pd bench, CI run of commit 5e0f36e |
+| Logic switch's leakage with its drain at VSS | tt 0.015 nA, ss 0.005 nA, ff 0.046 nA | sleep bench, CI run of commit 5e0f36e |
 | Hardened logic's own leakage at ff, 1.98 V, 70 C, pd high | 35.8 nA on VDD without the switch, 0.090 nA behind it | routed netlist on the kit's cell SPICE, `make logic-leakage`, run on the hardened logic and switch of commit d7a92ed |
 | Hardened logic's leakage by OpenSTA | 7.23 uW, 3.71 uA at 1.95 V | ff_100C_1v95 Liberty, flow bench; the Liberty is at 100 C, beyond the macro's range |
 
@@ -206,7 +206,7 @@ no periodic noise analysis.
 ![Transistor conversion at tt](plots/conversion_tt.png)
 
 The first conversion after a pd release at tt, from the conv bench's record in
-the CI run of commit d7a92ed (code 990).
+the CI run of commit 5e0f36e (code 1003).
 
 ## Views
 
