@@ -165,17 +165,17 @@ Where a conversion's time goes
   ngspice sets trtol to 1 whenever the deck holds XSPICE devices, which is
   why the trtol trial of the note above changed nothing.
 
-  ==========================================  ================  ====================  ==========  ==============
-  Settings (24 cycles from the start)         Accepted points   Bits (tt, ss, ff)     Largest Δx1  Latch changes
-  ==========================================  ================  ====================  ==========  ==============
-  reference, 50 ns                            55,183 (tt)       reference             reference   0, 0, 0
-  KLU, trtol 1 (chosen)                       42,559 (tt)       same, same, same      0.033 mV    0, 0, 0
-  KLU, trtol 7 (set xtrtol=7)                 21,958 (tt)       same, same, same      6.9 mV      57, 70, 84
-  KLU, trtol 7, no bypass                     22,108 (tt)       differ, differ, -     537 mV      59, 67, -
-  KLU, trtol 3 (12 cycles)                    15,130 (tt)       -                     -           4 (tt)
-  KLU, trtol 7, reltol 1e-3                   6,402 (tt)        -                     -           time step too small at ss, x1 at 1.07 V at ff
-  KLU, Gear maxord 3 or 4                     42,556 (tt)       -                     -           -
-  ==========================================  ================  ====================  ==========  ==============
+  ==========================================  ================  ====================  ===========  ==============
+  Settings (24 cycles from the start)         Accepted points   Bits (tt, ss, ff)     Largest Δx1  Latch  changes
+  ==========================================  ================  ====================  ===========  ==============
+  reference, 50 ns                            55,183 (tt)       reference             reference    0, 0, 0
+  KLU, trtol 1 (chosen)                       42,559 (tt)       same, same, same      0.033 mV     0, 0, 0
+  KLU, trtol 7 (set xtrtol=7)                 21,958 (tt)       same, same, same      6.9 mV       57, 70, 84
+  KLU, trtol 7, no bypass                     22,108 (tt)       differ, differ, -     537 mV       59, 67, -
+  KLU, trtol 3 (12 cycles)                    15,130 (tt)       -                     -            4 (tt)
+  KLU, trtol 7, reltol 1e-3                   6,402 (tt)        -                     -            time step too small at ss, x1 at 1.07 V at ff
+  KLU, Gear maxord 3 or 4                     42,556 (tt)       -                     -            -
+  ==========================================  ================  ====================  ===========  ==============
 
   Under trtol 7 the sel and rst latches took their next value about 25 ns
   before their window opened, in one step of about 1.7 ns with en at 0 V,
@@ -259,8 +259,10 @@ Where a conversion's time goes
   machine (signoff sim on commit 5e0f36e, one thread) took 24.2 minutes
   from the bench's start to the transient's table, against 37.9 in the CI
   run of that commit with up to eight runs on eight cores; it gave the
-  same code, 1003. conv_cpu_time stays on the pending list with these
-  figures.
+  same code, 1003. In the clean-clone CI run of commit 22bd9d6, the same
+  circuit, the three conversions took 31.1 to 31.4 minutes each and .ci/run
+  154.0 CPU minutes in all. conv_cpu_time and ci_cpu_time stay on the
+  pending list with these figures.
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs

@@ -49,49 +49,50 @@ logic_hold) are simulated from their xschem schematics with the kit's models,
 junction areas and the estimated wire loads of `spice/`, so signoff reports
 each row as met on the schematic. Unless a row says
 otherwise, the figures are from the run of .ci/run on a clean clone of commit
-d7a92ed, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V,
-70 C). "int1 core extracted" marks the rows whose bench holds the three drawn
-cells. signoff reports the model rows as met "on the schematic", because the
-model's block runs are schematic (with the int1 core extracted); the figures
-themselves are the model's.
+22bd9d6, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V,
+70 C). "drawn cells extracted" marks the rows whose bench holds drawn cells,
+which it simulates extracted. signoff reports the model rows as met "on the
+schematic", because the model's block runs hold schematic blocks beside the
+extracted sensor, bias and first integrator; the figures themselves are the
+model's.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| conversion_tt | at most 2 LSB | 0.45 LSB (code 990, ideal 990.45) | conv | schematic, int1 core extracted |
-| conversion | at most 3 LSB | tt 0.45, ss 0.30 (907 against 906.71), ff 0.20 (1123 against 1122.80) | conv | schematic, int1 core extracted |
-| conversion_power | at most 20 uW | 12.39 uW at tt: analog with the always-on cells 12.198, logic output cells 0.0037, logic by OpenSTA 0.189 (an estimate) | conv | schematic, int1 core extracted, OpenSTA |
-| powerdown_current | at most 100 nA | 5.11 nA at ff | pd | schematic, int1 core extracted |
-| wake | at most 100 us | 91.80 (ff) to 93.03 us (ss) | wake | schematic, int1 core extracted |
-| bias_trim | within 4% | worst 2.62% (ff, 1.98 V) | trim | schematic |
-| bias_trim_mismatch | within 4% | worst 2.86% (ff, 1.98 V, sample 3) | trim | schematic |
-| ota1_phase_margin | at least 55 deg | 74.4 (ff) to 77.1 deg (ss); the row asks for extraction, and the bench's bias, sensor, sw_int1 and int2_sc are not drawn yet | ota1 | schematic, int1 core extracted |
-| ota1_cm_phase_margin | at least 45 deg | 82.2 to 83.5 deg | ota1 | schematic, int1 core extracted |
-| ota2_phase_margin | at least 55 deg | 79.6 to 81.5 deg | ota2 | schematic |
-| ota2_cm_phase_margin | at least 45 deg | 71.3 to 73.5 deg | ota2 | schematic |
-| startup | at least 125 nA | 209.9 (ss) to 358.1 nA (ff), at trim code 8 | startup | schematic |
+| conversion_tt | at most 2 LSB | 0.72 LSB (code 1003, ideal 1003.72) | conv | schematic, drawn cells extracted |
+| conversion | at most 3 LSB | tt 0.72, ss 0.01 (918 against 917.99), ff 0.68 (1139 against 1139.68) | conv | schematic, drawn cells extracted |
+| conversion_power | at most 20 uW | 12.41 uW at tt: analog with the always-on cells 12.209, logic output cells 0.0039, logic by OpenSTA 0.193 (an estimate); 16.11 uW at ff | conv | schematic, drawn cells extracted, OpenSTA |
+| powerdown_current | at most 100 nA | 5.10 nA at ff | pd | schematic, drawn cells extracted |
+| wake | at most 100 us | 91.80 (ff) to 93.03 us (ss) | wake | schematic, drawn cells extracted |
+| bias_trim | within 4% | worst 2.69% (ff, 1.98 V) | trim | extracted bias_core, bias_dist and pnp_pair |
+| bias_trim_mismatch | within 4% | worst 2.63% (ss, 1.62 V, sample 5) | trim | extracted bias_core, bias_dist and pnp_pair |
+| ota1_phase_margin | at least 55 deg | 74.4 (ff) to 77.1 deg (ss); the row asks for extraction, and the bench's sw_int1 and int2_sc are not drawn yet | ota1 | schematic, drawn cells extracted |
+| ota1_cm_phase_margin | at least 45 deg | 82.2 to 83.5 deg | ota1 | schematic, drawn cells extracted |
+| ota2_phase_margin | at least 55 deg | 79.6 to 81.5 deg | ota2 | schematic, drawn bias cells extracted |
+| ota2_cm_phase_margin | at least 45 deg | 71.3 to 73.4 deg | ota2 | schematic, drawn bias cells extracted |
+| startup | at least 125 nA | 210.0 (ss) to 358.2 nA (ff), at trim code 8 | startup | extracted bias_core, bias_dist and pnp_pair |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL and synthesised netlist in Icarus |
-| ota1_gain (project) | at least 75 dB | 84.0 to 86.6 dB | ota1 | schematic, int1 core extracted |
-| int1_chop_offset (project) | at most 1 LSB | 0.17 and 0.27 LSB for two mismatch samples | int1_chop | schematic, int1 core extracted |
-| control_order (project) | at least 20 ns | 63.8 (ff) to 137.2 ns (ss) | phase_gen | schematic, int1 core extracted |
-| conv_latch_changes (project) | 0 | 0 at every corner | conv | schematic, int1 core extracted |
-| wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic, int1 core extracted |
-| summing_excursion (project) | at most 140 mV | tt 99.2, ss 111.8, ff 87.2 | conv | schematic, int1 core extracted |
+| ota1_gain (project) | at least 75 dB | 84.0 to 86.6 dB | ota1 | schematic, drawn cells extracted |
+| int1_chop_offset (project) | at most 1 LSB | 0.17 and 0.27 LSB for two mismatch samples | int1_chop | schematic, drawn cells extracted |
+| control_order (project) | at least 20 ns | 67.2 (ff) to 138.1 ns (ss) | phase_gen | schematic, drawn cells extracted |
+| conv_latch_changes (project) | 0 | 0 at every corner | conv | schematic, drawn cells extracted |
+| wake_latch_changes (project) | 0 | 0 at every corner | wake | schematic, drawn cells extracted |
+| summing_excursion (project) | at most 140 mV | tt 96.0, ss 101.4, ff 86.9 | conv | schematic, drawn cells extracted |
 | bus_decode (project) | at most 0.2 V | 3.7 to 10.3 mV | bus_decode | schematic |
-| trim_step (project) | at most 8% | 4.98% (ss) to 4.99% (ff) | trim | schematic |
-| trim_monotonic (project) | 1 | 1 at every corner | trim | schematic |
-| bias_room (project) | at least 0 mV | 64.9 (ff) to 89.9 mV | trim | schematic |
-| macro_sleep_current (project) | at most 100 nA | tt 2.38, ss 1.93, ff 5.22 nA | sleep | schematic, int1 core extracted |
-| logic_supply_droop (project) | at most 5% | tt 2.72, ss 2.40, ff 2.85% | conv | schematic, int1 core extracted, with the logic's load from the flow and OpenSTA |
-| logic_supply_ready (project) | at least 0 us | 0.78 (ff) to 1.40 us (ss) | wake | schematic, int1 core extracted |
-| agreement | at most 3 LSB | 0 LSB at every corner: model codes 990, 907 and 1123 against the transistors' 990, 907 and 1123 | conv | schematic, int1 core extracted, against the model |
-| temperature_error | within 2.0 C | tt 0.50, ss 0.46, ff 0.50 C over 0 to 70 C and 1.62 to 1.98 V; unrounded 0.11, 0.37 and 0.40 C | model | model |
-| temperature_error_mismatch | within 2.0 C | 0.27 to 0.84 C over 8 samples at tt (sample 1 the worst) | model | model |
+| trim_step (project) | at most 8% | 4.97% at every corner | trim | extracted bias_core, bias_dist and pnp_pair |
+| trim_monotonic (project) | 1 | 1 at every corner | trim | extracted bias_core, bias_dist and pnp_pair |
+| bias_room (project) | at least 0 mV | 65.0 (ff) to 89.9 mV | trim | extracted bias_core, bias_dist and pnp_pair |
+| macro_sleep_current (project) | at most 100 nA | tt 2.38, ss 1.93, ff 5.22 nA | sleep | schematic, drawn cells extracted |
+| logic_supply_droop (project) | at most 5% | tt 2.72, ss 2.40, ff 2.85% | conv | schematic, drawn cells extracted, with the logic's load from the flow and OpenSTA |
+| logic_supply_ready (project) | at least 0 us | 0.78 (ff) to 1.40 us (ss) | wake | schematic, drawn cells extracted |
+| agreement | at most 3 LSB | 0 to 1 LSB: model codes 1004, 918 and 1140 against the transistors' 1003, 918 and 1139 | conv | schematic, drawn cells extracted, against the model |
+| temperature_error | within 2.0 C | tt 0.47, ss 0.58, ff 0.50 C over 0 to 70 C and 1.62 to 1.98 V | model | model, with the extracted sensor and bias |
+| temperature_error_mismatch | within 2.0 C | 0.33 to 0.56 C over 8 samples at tt (sample 3 the worst) | model | model, with the extracted sensor and bias |
 | logic_bench | 0 failures | 0, around the RTL and around the synthesised netlist | logic | model with RTL and netlist in Icarus |
 | flow_violations | 0 | 0 (routing 0, antenna 0) | flow | extracted layout of the hardened logic |
 | flow_setup_slack | at least 0 ns | 95.79 ns (ss_n40C_1v60) | flow | extracted layout of the hardened logic |
 | flow_hold_slack | at least 0 ns | 0.124 ns (ff_n40C_1v95) | flow | extracted layout of the hardened logic |
-| temperature_error_1c (stretch) | within 1.0 C | 0.50 C (tt), met | model | model |
-| noise (stretch) | at most 0.05 C | tt 0.0667, ss 0.0627, ff 0.0695 C from 2.5 Hz, missed at every corner (a stretch row gates nothing) | noise | estimate from .noise, schematic, int1 core extracted |
+| temperature_error_1c (stretch) | within 1.0 C | 0.58 C (ss), met | model | model |
+| noise (stretch) | at most 0.05 C | tt 0.0632, ss 0.0594, ff 0.0663 C from 2.5 Hz, missed at every corner (a stretch row gates nothing) | noise | estimate from .noise, schematic, drawn cells extracted |
 
 The trim bench also prints the temperature coefficient of res_xhigh_po as
 ngspice simulates it (-0.4 ppm/K) beside the kit's (about -2,480 ppm/K at tt);
@@ -130,12 +131,12 @@ the comparator's inputs, degeneration and latch are mirrored about its axis.
 The pictures are drawn by `scripts/plot_layout.py` from the GDS that `make
 layout` writes.
 
-In each conversion x1 peaks at 0.39 V (tt), 0.37 V (ss) and 0.36 V (ff), and the
+In each conversion x1 peaks at 0.39 V (tt), 0.36 V (ss) and 0.38 V (ff), and the
 comparator's bs, the held decision and the latched controls change only in their
 windows. The ideal code is taken from the emitter voltages that the array
-sampled at the end of each phi1. It lies within 0.05 LSB of the ideal code of
+sampled at the end of each phi1. It lies within 0.06 LSB of the ideal code of
 the unloaded sensor, because each emitter line carries 4 pF. With pd high the
-whole macro draws at most 5.22 nA (ff), of which the analog part is 5.11 nA;
+whole macro draws at most 5.22 nA (ff), of which the analog part is 5.10 nA;
 the logic is behind its switch (see Sleep below).
 
 ![Transistor conversion at tt](doc/plots/conversion_tt.png)
@@ -145,7 +146,7 @@ the logic is behind its switch (see Sleep below).
 The datasheet, `doc/datasheet.md`, holds the pins, timing, calibration and the
 curves. Its plots are drawn by `scripts/plot_results.py` from a whole sign-off
 run's results, and its results table is written by `scripts/datasheet_table.py`
-from that run's `spec/table.md`; both come from the CI run of commit d7a92ed.
+from that run's `spec/table.md`; both come from the CI run of commit 22bd9d6.
 
 ### Model
 
@@ -232,16 +233,16 @@ resistors.
 
 | Figure (C rms) | tt | ss | ff |
 |---|---|---|---|
-| rms_c, from 2.5 Hz (the row) | 0.0667 | 0.0627 | 0.0695 |
-| from 0.1 Hz | 0.0778 | 0.0745 | 0.0784 |
-| from 250 Hz | 0.0500 | 0.0443 | 0.0569 |
-| ota1's flicker, chopped | 0.0249 | 0.0235 | 0.0265 |
-| ota1's flicker, chopper held still, from 2.5 Hz | 0.140 | 0.137 | 0.146 |
-| the same from 0.1 Hz / from 250 Hz | 0.566 / 0.0271 | 0.501 / 0.0257 | 0.657 / 0.0287 |
-| largest part | PNP flicker, 0.0448 | PNP flicker, 0.0448 | ota1 thermal, 0.0415 |
+| rms_c, from 2.5 Hz (the row) | 0.0632 | 0.0594 | 0.0663 |
+| from 0.1 Hz | 0.0727 | 0.0698 | 0.0737 |
+| from 250 Hz | 0.0493 | 0.0437 | 0.0561 |
+| ota1's flicker, chopped | 0.0246 | 0.0232 | 0.0262 |
+| ota1's flicker, chopper held still, from 2.5 Hz | 0.138 | 0.135 | 0.144 |
+| the same from 0.1 Hz / from 250 Hz | 0.560 / 0.0268 | 0.496 / 0.0255 | 0.649 / 0.0284 |
+| largest part | PNP flicker, 0.0402 | PNP flicker, 0.0408 | ota1 thermal, 0.0411 |
 
-(noise bench, an estimate from .noise, schematic with the int1 core extracted,
-CI run of commit d7a92ed)
+(noise bench, an estimate from .noise, schematic with the drawn cells
+extracted, CI run of commit 22bd9d6)
 
 The + - - + chopper does its work below the conversion rate. With the chopper
 working, ota1's flicker part is the same from 0.1, 2.5 or 250 Hz. Held still,
@@ -264,6 +265,11 @@ slack is set by the 100 ns budget that the SDC gives sel, chop and rst_int. The
 bench fails unless the block's only power net is VDDL.
 
 ### Outside CI
+
+The records below were made on commit d7a92ed, before the front end and the
+comparator were drawn, the sensing pair split into two units a side and
+bias_core's resistor segments redrawn, and none of these targets has been run
+again since.
 
 The reference is also started at the lowest and highest trim codes by
 `make bias-startup-codes` (startup bench, schematic, supply ramp from 0 V).
@@ -293,7 +299,7 @@ commit d7a92ed:
 | startup, trimmed code | 200.1 / 202.2 nA | 304.7 / 307.8 nA |
 | startup, code 8 (the row's own) | 191.0 / 193.0 nA | 385.6 / 389.2 nA |
 | bias_room, least stack margin | 84.6 / 87.9 mV | 63.9 / 63.4 mV |
-| wake | 93.07 / 93.03 us | 91.79 / 91.78 us |
+| wake | at most 100 us | 91.80 (ff) to 93.03 us (ss) | wake | schematic, drawn cells extracted |
 | logic_supply_ready | 1.53 / 1.50 us | 0.73 / 0.72 us |
 | Latch changes in the wake runs | 0 | 0 |
 
@@ -346,10 +352,10 @@ at 35 C. The worst figures over the four crossings:
 
 | Row | Worst at a crossing |
 |---|---|
-| powerdown_current | 5.08 nA (ff, high resistors and capacitors) |
+| powerdown_current | at most 100 nA | 5.10 nA at ff | pd | schematic, drawn cells extracted |
 | ota1_phase_margin, ota1_cm_phase_margin | 75.2 deg, 81.8 deg (ss, low resistors and capacitors) |
 | ota2_phase_margin, ota2_cm_phase_margin | 79.7 deg (ff, 0 C, 1.62 V), 71.6 deg (ss, 70 C) |
-| startup | 237.6 nA (ss, 70 C) |
+| startup | at least 125 nA | 210.0 (ss) to 358.2 nA (ff), at trim code 8 | startup | extracted bias_core, bias_dist and pnp_pair |
 | control_order | 65.5 ns (ff, 0 C, 1.62 V) |
 | bus_decode | 10.6 mV (ff, high resistors and capacitors) |
 | trim_step, trim_monotonic | 5.21%, monotonic |
@@ -391,12 +397,13 @@ The project needs `signoff`, the sign-off command installed on the CI machine.
 `signoff/pnp_pair.toml`, `signoff/bias_dist.toml`, `signoff/bias_core.toml`,
 `signoff/comparator.toml`) and then
 on `signoff/padtempadc.toml`, whose last line is the verdict. Only SIGNOFF PASS is
-signed off. In the run of .ci/run on a clean clone of commit d7a92ed every
-configuration ended in SIGNOFF PASS: the three cells', with cap_array1's planted
-layout fault caught, and padtempadc's, with 33 of 33 rows met and its five
-planted faults passing 5 of 5. The stretch row noise is printed as missed at
-every corner and gates nothing. `signoff/pending` still holds one item of the
-project's own, conv_cpu_time, which signoff does not judge.
+signed off. In the run of .ci/run on a clean clone of commit 22bd9d6 every
+configuration ended in SIGNOFF PASS: the seven drawn cells', with cap_array1's
+planted layout fault and bias_core's two caught, and padtempadc's, with 33 of 33
+rows met and its five planted faults passing 5 of 5. The stretch row noise is
+printed as missed at every corner and gates nothing. `signoff/pending` holds
+three items of the project's own, which signoff does not judge: conv_cpu_time
+and ci_cpu_time (both over budget) and comparator_bench (a listed miss).
 
 `signoff/padtempadc.toml` includes the specification's locked rows
 (`signoff/padtempadc.limits.toml`), lists the leaf cells and names the benches.
@@ -424,34 +431,41 @@ that moved latches outside their windows.
 
 ## CPU time
 
-From the run of .ci/run on a clean clone of commit d7a92ed on an 8-core
-machine, with up to five other runs beside it for much of the time (the
-records outside CI above), so the spans of the shorter benches read high. The
-conv and model figures are the benches' own cpu_minutes; the others are the
-span of each run's files, one ngspice thread a run.
+From the run of .ci/run on a clean clone of commit 22bd9d6 on an 8-core
+machine with nothing else running. The conv and model figures are the benches'
+own cpu_minutes; the others are the span of each run's files, one ngspice
+thread a run, while up to eight runs shared the cores.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| conv | 3 corners | 69.4 (tt), 75.8 (ss), 69.5 (ff) min of CPU, the model's block runs included |
-| wake | 3 corners, two releases each | 12.4 to 13.2 min |
-| pd | ff | 10.6 min |
-| int1_chop | 2 mismatch samples at tt | 5.8 to 5.9 min |
-| phase_gen | 3 corners | 2.7 to 2.8 min |
-| sleep | 3 corners | 1.9 to 2.1 min |
-| flow | 1 run, two threads | about 3 min |
-| model | 3 corners and 8 mismatch samples at tt | 0.6 min of CPU each |
-| noise, bus_decode | 3 corners each | under 1 min |
-| ota1, ota2 | 3 corners each | under 0.5 min |
-| trim, startup, logic | 81, 3 and 1 runs | under 0.2 min each |
-| faults | 5 planted faults | 9.5 min in all |
+| conv | 3 corners | 31.24 (tt), 31.38 (ss), 31.14 (ff) min of CPU, the model's block runs included |
+| wake | 3 corners, two releases each | 4.9 to 5.0 min |
+| pd | ff | 3.9 min |
+| int1_chop | 2 mismatch samples at tt | 3.2 to 3.4 min |
+| flow | 1 run, two threads | 2.6 min |
+| sleep | 3 corners | 1.7 to 1.8 min |
+| phase_gen | 3 corners | 1.2 to 1.3 min |
+| model | 3 corners and 8 mismatch samples at tt | 0.35 to 0.37 min of CPU at the corners, 0.4 to 0.5 min a run |
+| noise, bus_decode | 3 corners each | under 0.6 min |
+| ota1, ota2 | 3 corners each | under 0.3 min |
+| trim, startup, logic | 84, 3 and 1 runs | under 0.2 min each |
+| faults | 5 planted faults | 5.1 min of wall time in all |
 
-The whole of .ci/run took 95 minutes of wall time, over the 45-minute aim. A conversion now takes
-about 70 to 76 CPU minutes, against 39 to 41 in the CI run of commit 845f37c.
-The switched supply added about 200 devices to every whole-macro run (the
-switch, its reset hold, the holds and the logic's supply load), and the
-conversion stays over its aim of 20 minutes (conv_cpu_time on the pending
-list). On a 2-core machine the three conversions alone would take about 110
-minutes of wall time, so .ci/run would pass CI's 120-minute limit there.
+.ci/run took 41.4 minutes of wall time and printed 154.0 CPU minutes for
+everything it waited for, against the budget of 120. A conversion takes 31.1
+to 31.4 CPU minutes, against 69.4 to 75.8 in the CI run of commit d7a92ed: the
+whole-macro decks factor with KLU, vcm_gen's divider has two resistor bodies in
+place of sixteen, and the front end's extraction is simulated with each
+transistor's fingers merged (design notes, 'Where a conversion's time goes').
+The figure depends on what runs beside a conversion: the lost record of the
+same circuit's CI run on commit 5e0f36e gave 37.9 to 40.1 minutes, and the
+conversion at tt with nothing else on the machine took 24.2 minutes (design
+notes). It stays over its aim of 20 minutes (conv_cpu_time on the pending
+list). On a 2-core machine, two runs at a time, .ci/run would take about 77
+minutes of wall time if its CPU time were the 154 minutes measured here, and
+about 67 if each conversion took the 24.2 minutes that it takes alone: within
+CI's limit of 120 minutes, but over the budget of 120 CPU minutes (ci_cpu_time
+on the pending list).
 
 ## Layout of the project
 

@@ -70,18 +70,18 @@ are off, every switch is held open, and a header switch cuts the supply of the
 hardened logic, whose lines are held at their reset levels from VDD. The whole
 macro then draws 5.22 nA at ff, 1.98 V, 70 C (2.38 nA at tt and 1.93 nA at ss; sleep bench,
 schematic with the drawn cells extracted, with the switch's drain held at VSS,
-CI run of commit 5e0f36e). Of that the analog part draws 5.10 nA (pd bench).
+CI run of commit 22bd9d6). Of that the analog part draws 5.10 nA (pd bench).
 
 After a release the logic's supply reaches 95% of VDD at least 0.78 us
 before the logic's reset lets go (row logic_supply_ready), and the bias settles
 within 2% before the first integration cycle begins, at most 93.03 us after the
 release (wake bench, schematic with the drawn cells extracted, both release
-times at every corner, CI run of commit 5e0f36e). Through a conversion's clock edges the logic's supply stays
+times at every corner, CI run of commit 22bd9d6). Through a conversion's clock edges the logic's supply stays
 within 2.85% of VDD (row logic_supply_droop, conv bench).
 
 ![Wake at tt](plots/wake_tt.png)
 
-The wake plot is the wake bench's record at tt in the CI run of commit 5e0f36e
+The wake plot is the wake bench's record at tt in the CI run of commit 22bd9d6
 (schematic with the drawn cells extracted). rst_int is the latched line at int1, which stays low while pd
 cuts phase_gen's clocks and rises when pd is released. vddl is the logic's
 switched supply and lrst its reset.
@@ -89,7 +89,7 @@ switched supply and lrst its reset.
 ## Trim and calibration
 
 trim[3:0] sets the master bias current in steps of about 5.0% (trim bench,
-extracted bias cells, CI run of commit 5e0f36e). The code that brings it nearest 250 nA at 35 C and 1.8 V leaves
+extracted bias cells, CI run of commit 22bd9d6). The code that brings it nearest 250 nA at 35 C and 1.8 V leaves
 at most 2.7% at any supply and 2.7% for mismatch samples (rows bias_trim and
 bias_trim_mismatch). The current cannot be read at the pins; the benches pick
 the code by that search (6 at tt, 9 at ss and 3 at ff), and a production test
@@ -115,12 +115,12 @@ another temperature T0 uses the transfer's code at T0 in place of 1014.49.
 
 ![Error after trim](plots/model_error.png)
 
-Both curves are the model bench's tables from the CI run of commit 5e0f36e.
+Both curves are the model bench's tables from the CI run of commit 22bd9d6.
 
 The error after the trim stays within 0.58 C at the three process corners and
 within 0.56 C for eight mismatch samples at typical, over 0 to 70 C and
 1.62 to 1.98 V (model bench with the extracted sensor and bias, CI run of
-commit 5e0f36e). The unrounded code 2048·μ, trimmed by its own offset, stays
+commit 22bd9d6). The unrounded code 2048·μ, trimmed by its own offset, stays
 within 0.11, 0.39 and 0.41 C at tt, ss and ff. About 0.17 C of it is
 the code's own rounding, at each point and at the trim point.
 
@@ -128,12 +128,12 @@ the code's own rounding, at each point and at the trim point.
 
 | Quantity | Value | Source |
 |---|---|---|
-| Conversion power at tt, 1.8 V, 27 C | 12.41 uW: analog with the always-on cells 12.209, logic output cells 0.0039, logic 0.193 | schematic with the drawn cells extracted, conv bench, CI run of commit 5e0f36e; the logic's part is OpenSTA's estimate |
+| Conversion power at tt, 1.8 V, 27 C | 12.41 uW: analog with the always-on cells 12.209, logic output cells 0.0039, logic 0.193 | schematic with the drawn cells extracted, conv bench, CI run of commit 22bd9d6; the logic's part is OpenSTA's estimate |
 | Conversion power at tt, 1.8 V, 37 C | 12.75 uW | the same bench by `signoff sim` at 37 C on commit d7a92ed, before the front end was drawn; not run again |
-| Conversion power at ff, 1.98 V, 70 C | 16.11 uW | conv bench, CI run of commit 5e0f36e |
-| Whole macro with pd high, switch's drain at VSS | tt 2.38 nA, ss 1.93 nA, ff 5.22 nA (tt at 37 C: 2.42 nA) | schematic with the drawn cells extracted, sleep bench, CI run of commit 5e0f36e (37 C by `signoff sim` on commit d7a92ed) |
-| Analog part alone with pd high, ff, 1.98 V, 70 C | 5.10 nA | pd bench, CI run of commit 5e0f36e |
-| Logic switch's leakage with its drain at VSS | tt 0.015 nA, ss 0.005 nA, ff 0.046 nA | sleep bench, CI run of commit 5e0f36e |
+| Conversion power at ff, 1.98 V, 70 C | 16.11 uW | conv bench, CI run of commit 22bd9d6 |
+| Whole macro with pd high, switch's drain at VSS | tt 2.38 nA, ss 1.93 nA, ff 5.22 nA (tt at 37 C: 2.42 nA) | schematic with the drawn cells extracted, sleep bench, CI run of commit 22bd9d6 (37 C by `signoff sim` on commit d7a92ed) |
+| Analog part alone with pd high, ff, 1.98 V, 70 C | 5.10 nA | pd bench, CI run of commit 22bd9d6 |
+| Logic switch's leakage with its drain at VSS | tt 0.015 nA, ss 0.005 nA, ff 0.046 nA | sleep bench, CI run of commit 22bd9d6 |
 | Hardened logic's own leakage at ff, 1.98 V, 70 C, pd high | 35.8 nA on VDD without the switch, 0.090 nA behind it | routed netlist on the kit's cell SPICE, `make logic-leakage`, run on the hardened logic and switch of commit d7a92ed |
 | Hardened logic's leakage by OpenSTA | 7.23 uW, 3.71 uA at 1.95 V | ff_100C_1v95 Liberty, flow bench; the Liberty is at 100 C, beyond the macro's range |
 
@@ -152,45 +152,45 @@ Both come from the conversion power and the sleep current above.
 
 <!-- results table: generated by scripts/datasheet_table.py, do not edit by hand -->
 
-Figures from the run of .ci/run on a clean clone of commit d7a92ed. The last column is signoff's own verdict, which names the source.
+Figures from the run of .ci/run on a clean clone of commit 22bd9d6. The last column is signoff's own verdict, which names the source.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Transistor conversion against the ratio of its own sensor voltages, typical | at most 2 LSB | 0.45 LSB | tt_1v80_27C |  | met on the schematic |
-| Transistor conversion against the ratio of its own sensor voltages | at most 3 LSB | 0.45 LSB | tt_1v80_27C | 0.197 to 0.45 | met on the schematic |
-| Transistor conversion (extracted first integrator) against the model's code | at most 3 LSB | 0 LSB | tt_1v80_27C |  | met on the schematic |
-| Model: temperature error after a one-point code-offset trim at 35 C | at most 2 C | 0.5016 C | tt_1v80_27C | 0.4626 to 0.5016 | met on the schematic |
-| Model: temperature error after trim, mismatch samples | at most 2 C | 0.8418 C | tt_1v80_27C sample 1 | 0.2719 to 0.8418 | met on the schematic |
-| Schematic: master bias current with its best trim code, from nominal | at most 4 % | 2.6155 % | ff_1v98_70C temp=35 vdd=1.98 | 0.2352 to 2.6155 | met on the schematic |
-| Schematic: master bias current with its best trim code, mismatch samples | at most 4 % | 2.8582 % | ff_1v98_70C temp=35 vdd=1.98 sample 3 | 0.0676 to 2.8582 | met on the schematic |
-| Schematic: conversion power, logic included | at most 20 uW | 12.391 uW | tt_1v80_27C |  | met on the schematic |
-| Schematic: analog power-down current | at most 100 nA | 5.1086 nA | ff_1v98_70C |  | met on the schematic |
+| Transistor conversion against the ratio of its own sensor voltages, typical | at most 2 LSB | 0.719 LSB | tt_1v80_27C |  | met on the schematic |
+| Transistor conversion against the ratio of its own sensor voltages | at most 3 LSB | 0.719 LSB | tt_1v80_27C | 0.009 to 0.719 | met on the schematic |
+| Transistor conversion (extracted first integrator) against the model's code | at most 3 LSB | 1 LSB | tt_1v80_27C | 0 to 1 | met on the schematic |
+| Model: temperature error after a one-point code-offset trim at 35 C | at most 2 C | 0.5841 C | ss_1v62_0C | 0.4663 to 0.5841 | met on the schematic |
+| Model: temperature error after trim, mismatch samples | at most 2 C | 0.5584 C | tt_1v80_27C sample 3 | 0.3289 to 0.5584 | met on the schematic |
+| Schematic: master bias current with its best trim code, from nominal | at most 4 % | 2.6902 % | ff_1v98_70C temp=35 vdd=1.98 | 0.189 to 2.6902 | met |
+| Schematic: master bias current with its best trim code, mismatch samples | at most 4 % | 2.6293 % | ss_1v62_0C temp=35 vdd=1.62 sample 5 | 0.141 to 2.6293 | met |
+| Schematic: conversion power, logic included | at most 20 uW | 12.406 uW | tt_1v80_27C |  | met on the schematic |
+| Schematic: analog power-down current | at most 100 nA | 5.1027 nA | ff_1v98_70C |  | met on the schematic |
 | Schematic: pd release to bias within 2% and first conversion begun | at most 100 us | 93.03 us | ss_1v62_0C | 91.795 to 93.03 | met on the schematic |
 | Extracted: ota1 phase margin into its switched-capacitor load | at least 55 deg | 74.44 deg | ff_1v98_70C | 74.44 to 77.07 | met on the schematic |
-| ota1 common-mode loop phase margin | at least 45 deg | 82.15 deg | ss_1v62_0C | 82.15 to 83.49 | met on the schematic |
+| ota1 common-mode loop phase margin | at least 45 deg | 82.17 deg | ss_1v62_0C | 82.17 to 83.51 | met on the schematic |
 | ota2 phase margin into its switched-capacitor load | at least 55 deg | 79.57 deg | ff_1v98_70C | 79.57 to 81.54 | met on the schematic |
-| ota2 common-mode loop phase margin | at least 45 deg | 71.34 deg | ss_1v62_0C | 71.34 to 73.47 | met on the schematic |
-| Master bias current after a supply ramp from 0 V | at least 125 nA | 209.94 nA | ss_1v62_0C | 209.94 to 358.08 | met on the schematic |
+| ota2 common-mode loop phase margin | at least 45 deg | 71.28 deg | ss_1v62_0C | 71.28 to 73.4 | met on the schematic |
+| Master bias current after a supply ramp from 0 V | at least 125 nA | 209.98 nA | ss_1v62_0C | 209.98 to 358.15 | met |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 | tt_1v80_27C |  | met |
 | Outputs unknown after reset | at most 0 | 0 | tt_1v80_27C |  | met |
 | Routing and DRC violations of the hardened logic | at most 0 | 0 | tt_1v80_27C |  | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 95.785 ns | tt_1v80_27C |  | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.1241 ns | tt_1v80_27C |  | met |
-| Model: temperature error after trim, stretch | at most 1 C | 0.5016 C | tt_1v80_27C | 0.4626 to 0.5016 | met on the schematic (stretch) |
-| Thermal and flicker noise of a conversion, an estimate from .noise | at most 0.05 C | 0.06951 C | ff_1v98_70C | 0.06267 to 0.06951 | missed on the schematic (stretch) |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: ota1 DC gain in its switched-capacitor load, the least of hold and integration | at least 75 dB | 84.03 dB | ss_1v62_0C | 84.03 to 86.56 | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: ramp-weighted charge of int1 with a mismatch sample against the matched run | at most 1 LSB | 0.265 LSB | tt_1v80_27C sample 1 | 0.1714 to 0.265 | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: sel, chop and rst change only after phi2d falls and well before phi1 falls | at least 20 ns | 63.77 ns | ff_1v98_70C | 63.77 to 137.22 | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: changes of bs outside phic, of the held decision and of sel, chop and rst outside their latch windows, in the conversion run | at most 0 | 0 | tt_1v80_27C |  | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: the same count over both wake runs, from each pd release | at most 0 | 0 | tt_1v80_27C |  | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: largest difference of int1's summing nodes in phi2, within ota1's input range | at most 140 mV | 111.75 mV | ss_1v62_0C | 87.18 to 111.75 | met on the schematic |
+| Model: temperature error after trim, stretch | at most 1 C | 0.5841 C | ss_1v62_0C | 0.4663 to 0.5841 | met on the schematic (stretch) |
+| Thermal and flicker noise of a conversion, an estimate from .noise | at most 0.05 C | 0.06628 C | ff_1v98_70C | 0.05944 to 0.06628 | missed on the schematic (stretch) |
+| Schematic, with the drawn cells extracted: ota1 DC gain in its switched-capacitor load, the least of hold and integration | at least 75 dB | 84.04 dB | ss_1v62_0C | 84.04 to 86.57 | met on the schematic |
+| Schematic, with the drawn cells extracted: ramp-weighted charge of int1 with a mismatch sample against the matched run | at most 1 LSB | 0.2658 LSB | tt_1v80_27C sample 1 | 0.1728 to 0.2658 | met on the schematic |
+| Schematic, with the drawn cells extracted: sel, chop and rst change only after phi2d falls and well before phi1 falls | at least 20 ns | 67.19 ns | ff_1v98_70C | 67.19 to 138.09 | met on the schematic |
+| Schematic, with the drawn cells extracted: changes of bs outside phic, of the held decision and of sel, chop and rst outside their latch windows, in the conversion run | at most 0 | 0 | tt_1v80_27C |  | met on the schematic |
+| Schematic, with the drawn cells extracted: the same count over both wake runs, from each pd release | at most 0 | 0 | tt_1v80_27C |  | met on the schematic |
+| Schematic, with the drawn cells extracted: largest difference of int1's summing nodes in phi2, within ota1's input range | at most 140 mV | 101.38 mV | ss_1v62_0C | 86.88 to 101.38 | met on the schematic |
 | Schematic: highest level that the sample and move lines of one int1 bus reach together, bs held between the rails | at most 0.2 V | 0.0103 V | ff_1v98_70C | 0.0037 to 0.0103 | met on the schematic |
-| Schematic: largest step of the master current between neighbouring trim codes, searched at 1.8 V and 35 C | at most 8 % | 4.987 % | ff_1v98_70C temp=35 vdd=1.62 | 4.979 to 4.987 | met on the schematic |
-| Schematic: 1 where the master current rises or falls with the trim code throughout | at least 1 | 1 | tt_1v80_27C temp=35 vdd=1.62 |  | met on the schematic |
-| Schematic: least VSD over VDsat of the reference's current sources, each output loaded by its block's input stack | at least 0 mV | 64.9 mV | ff_1v98_70C | 64.9 to 89.9 | met on the schematic |
-| Schematic: whole macro with pd high, the analog part, the logic's switch with its drain held at VSS, the output holds and the reset hold | at most 100 nA | 5.2246 nA | ff_1v98_70C | 1.9272 to 5.2246 | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: largest dip of the logic's switched supply below VDD through a conversion's clock edges | at most 5 % | 2.847 % | ff_1v98_70C | 2.396 to 2.847 | met on the schematic |
-| Schematic, with ota1, cmfb1 and cap_array1 extracted: time from the logic's supply reaching 95% of VDD to the release of the logic's reset, the least of both wake runs | at least 0 us | 0.7768 us | ff_1v98_70C | 0.7768 to 1.3957 | met on the schematic |
+| Extracted bias_core, bias_dist and pnp_pair: largest step of the master current between neighbouring trim codes, searched at 1.8 V and 35 C | at most 8 % | 4.972 % | ff_1v98_70C temp=35 vdd=1.62 | 4.966 to 4.972 | met |
+| Extracted bias_core, bias_dist and pnp_pair: 1 where the master current rises or falls with the trim code throughout | at least 1 | 1 | tt_1v80_27C temp=35 vdd=1.62 |  | met |
+| Extracted bias_core, bias_dist and pnp_pair: least VSD over VDsat of the reference's current sources, each output loaded by its block's input stack | at least 0 mV | 65 mV | ff_1v98_70C | 65 to 89.9 | met |
+| Schematic, with the drawn cells extracted: whole macro with pd high, the analog part, the logic's switch with its drain held at VSS, the output holds and the reset hold | at most 100 nA | 5.2187 nA | ff_1v98_70C | 1.9275 to 5.2187 | met on the schematic |
+| Schematic, with the drawn cells extracted: largest dip of the logic's switched supply below VDD through a conversion's clock edges | at most 5 % | 2.848 % | ff_1v98_70C | 2.396 to 2.848 | met on the schematic |
+| Schematic, with the drawn cells extracted: time from the logic's supply reaching 95% of VDD to the release of the logic's reset, the least of both wake runs | at least 0 us | 0.7768 us | ff_1v98_70C | 0.7768 to 1.3956 | met on the schematic |
 
 <!-- end of results table -->
 
@@ -206,7 +206,7 @@ no periodic noise analysis.
 ![Transistor conversion at tt](plots/conversion_tt.png)
 
 The first conversion after a pd release at tt, from the conv bench's record in
-the CI run of commit 5e0f36e (code 1003).
+the CI run of commit 22bd9d6 (code 1003).
 
 ## Views
 
