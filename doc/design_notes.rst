@@ -166,7 +166,7 @@ Where a conversion's time goes
   why the trtol trial of the note above changed nothing.
 
   ==========================================  ================  ====================  ===========  ==============
-  Settings (24 cycles from the start)         Accepted points   Bits (tt, ss, ff)     Largest Δx1  Latch  changes
+  Settings (24 cycles from the start)         Accepted points   Bits (tt, ss, ff)     Largest Δx1  Latch changes 
   ==========================================  ================  ====================  ===========  ==============
   reference, 50 ns                            55,183 (tt)       reference             reference    0, 0, 0
   KLU, trtol 1 (chosen)                       42,559 (tt)       same, same, same      0.033 mV     0, 0, 0
@@ -251,15 +251,19 @@ Where a conversion's time goes
   phase_gen or on its output lines at about 1,600, in the comparator at 164,
   in int1 at 117 and in the logic's edge load at 56. The gap of at least
   200 ns between phi1 and phi2 that the comparator needs keeps the bursts
-  apart. A point costs about 3.3 Newton iterations with every device loaded
-  at least once (load 64% of the run, factoring 18%, solving 5%). The CPU
+  apart. An attempted time point costs about 3.3 Newton iterations (an
+  accepted one 4.6, with the rejected ones), every device loaded at least
+  once (load 64% of the run, factoring 18%, solving 5%). The CPU
   time of a run also depends on what runs beside it: the same 12-cycle run
   took 140 to 143 s of CPU beside one other run, 155 s beside two and 218
   to 230 s beside five. A whole conversion at tt with nothing else on the
-  machine (signoff sim on commit 5e0f36e, one thread) took 24.2 minutes
-  from the bench's start to the transient's table, against 37.9 in the CI
-  run of that commit with up to eight runs on eight cores; it gave the
-  same code, 1003. In the clean-clone CI run of commit 22bd9d6, the same
+  machine (signoff sim on commit 5e0f36e, one thread) took 24.2 minutes of
+  wall time from the bench's start to the transient's table, so about as
+  many of CPU, against 37.9 CPU minutes in the CI run of that commit with
+  up to eight runs on eight cores; its bits gave the same code, 1003. That
+  bench then stopped at the logic's power estimate, because the synthesised
+  netlist had not been built in that checkout, so it printed no
+  cpu_minutes. In the clean-clone CI run of commit 22bd9d6, the same
   circuit, the three conversions took 31.1 to 31.4 minutes each and .ci/run
   154.0 CPU minutes in all. conv_cpu_time and ci_cpu_time stay on the
   pending list with these figures.

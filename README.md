@@ -459,8 +459,8 @@ place of sixteen, and the front end's extraction is simulated with each
 transistor's fingers merged (design notes, 'Where a conversion's time goes').
 The figure depends on what runs beside a conversion: the lost record of the
 same circuit's CI run on commit 5e0f36e gave 37.9 to 40.1 minutes, and the
-conversion at tt with nothing else on the machine took 24.2 minutes (design
-notes). It stays over its aim of 20 minutes (conv_cpu_time on the pending
+conversion at tt with nothing else on the machine took 24.2 minutes of wall
+time, one thread, so about as many of CPU (design notes). It stays over its aim of 20 minutes (conv_cpu_time on the pending
 list). On a 2-core machine, two runs at a time, .ci/run would take about 77
 minutes of wall time if its CPU time were the 154 minutes measured here, and
 about 67 if each conversion took the 24.2 minutes that it takes alone: within
