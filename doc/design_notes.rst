@@ -268,6 +268,61 @@ Where a conversion's time goes
   154.0 CPU minutes in all. conv_cpu_time and ci_cpu_time stay on the
   pending list with these figures.
 
+A phase generator with fewer gates in series
+  Trials on the circuit of commit d2ec571, each run for the 12 cycles after
+  the release by the conv deck that `signoff sim` wrote at tt (and at ff or
+  ss where the table says so), with ngspice's rusage, the bits and the latch
+  changes read by the conv bench's own code. CPU seconds compare only within
+  one batch of runs started together; the machine's load moved the same run
+  from 137 to 272 s between batches.
+
+  A run with every node saved over two cycles at tt counted about 150
+  crossings of mid-supply a cycle on phase_gen's nodes, its lines, the
+  comparator and the logic's edge load, in bursts of 15 to 20 crossings a few
+  nanoseconds apart, at about 13 to 16 accepted points each, with the internal
+  nodes of the NOR3 stacks among them.
+
+  =====================================================  ===============  ==========  ======================  =========================
+  phase_gen variant (12 cycles)                          Accepted points  Iterations  CPU s, variant : base   Bits, latch changes
+  =====================================================  ===============  ==========  ======================  =========================
+  as in commit d2ec571 (306 MOSFETs, three RC delays)    27,053           123,223     reference               reference, 0
+  A: the two bottom-plate delays as starved inverters    26,674           121,080     139.4 : 136.9           same at tt, ss, ff; 0
+  into 10 x 10 um MIM (no resistor), the decision gap
+  as one RC delay that resets at once with phi1d
+  B: A, and the sel and chop latches' own inverters      26,371           119,554     160.7 : 191.6           same at tt, ss, ff; 0
+  sized to drive the lines (two drivers less a line)
+  C: B, and phi1b, phi2b, phicb as driver-sized NAND3    25,163           110,997     171.7 : 197.3           same at tt, ss, ff; 0
+  gates of clk or its complement (no ck, no NOR3), the
+  latches opened by phi1d itself (240 MOSFETs)
+  D: C, and the bus lines from driver-sized gates        24,902           109,517     171.9 : 197.3           same at tt; 0
+  C with clock edges of 0.5 ns in place of 2 ns          25,300           110,924     no gain                 same at tt; 0
+  latch inverters as drivers alone (kept, 250 MOSFETs)   27,048           123,527     141.5 : 154.1           same at tt, ff; 0
+  =====================================================  ===============  ==========  ======================  =========================
+
+  Merging the delays into fewer bursts changed the points by 1.4%: a burst
+  costs its crossings, not its distance from the next one. The lines' own
+  drivers and the fewer devices cut the time of a point.
+
+  Variant C, with its cells drawn as schematics, met every row of the conv,
+  wake, phase_gen, bus_decode and sleep benches at the three corners (signoff
+  sim, nine runs sharing eight cores: codes 1004, 918 and 1139, conversions
+  of 28.9, 27.3 and 26.4 minutes of one core, control_order 32.5 to 65.1 ns,
+  phi1 to phi2 216 to 447 ns, latch changes 0). The pd bench at ff did not
+  finish within its 30 minutes: in power-down the solver took steps of about
+  5 ns where the old circuit takes 5 us. The same deck without the
+  co-simulated logic ran 200 us in 6 s, so the steps come with the truncation
+  tolerance of 1 that the logic's XSPICE devices impose, yet a tolerance of 7
+  did not cure it, nor did itl4 = 50, a 1 TOhm shunt on every node, ideal
+  capacitors or 1 um devices in the short delays; abstol = 1e-11 helped
+  only in part. Taken one change at a time on the old circuit, the short
+  delays alone stalled the same way during the supply ramp and the latch
+  drivers alone ran as before. The cause was not found within this stop, so
+  only the latch drivers are kept: each sel and chop latch drives its line
+  and its complement with its own two inverters at pg_drv's size (cell
+  pg_latchd), which removes 28 drivers and 56 MOSFETs. The 12-cycle run then
+  took 8% less CPU at the same points and bits. conv_cpu_time and
+  ci_cpu_time stay on the pending list.
+
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs
   in phi2d moved the wrong bus or both, ota1 slewed to its rail and stayed
