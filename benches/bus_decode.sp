@@ -47,7 +47,7 @@ cgates_v1 vsamp 0 5f
 cgates_v2 vmove 0 5f
 
 * Start the latches at the levels their inputs give, not at a metastable point
-.ic v(xpg.bsh)=0 v(xpg.rstq)=0 v(chop)=0
+.ic v(xpg.bsh)=0 v(xpg.rstq)=0 v(xpg.chopq)=0
 
 * KLU factors this matrix in about half the time of the default solver
 .option klu

@@ -30,8 +30,8 @@ xmod clk pd e1 e2 vcm iota1 iota2 sel_in0 0 0 0 0 0 0 0 0 0 0 0 0 chop_in rst_in
 
 * The latches hold from power-up until the first window; start them at the
 * levels their inputs give, so the operating point is not a metastable one
-.ic v(xmod.xphase.rstq)={vdd} v(xmod.chop)=0
-.ic v(xmod.sel0)=0 v(xmod.sel1)=0 v(xmod.sel2)=0 v(xmod.sel3)=0 v(xmod.sel4)=0 v(xmod.sel5)=0 v(xmod.sel6)=0 v(xmod.sel7)=0 v(xmod.sel8)=0 v(xmod.sel9)=0 v(xmod.sel10)=0 v(xmod.sel11)=0 v(xmod.sel12)=0
+.ic v(xmod.xphase.rstq)={vdd} v(xmod.xphase.chopq)=0
+.ic v(xmod.xphase.selq0)=0 v(xmod.xphase.selq1)=0 v(xmod.xphase.selq2)=0 v(xmod.xphase.selq3)=0 v(xmod.xphase.selq4)=0 v(xmod.xphase.selq5)=0 v(xmod.xphase.selq6)=0 v(xmod.xphase.selq7)=0 v(xmod.xphase.selq8)=0 v(xmod.xphase.selq9)=0 v(xmod.xphase.selq10)=0 v(xmod.xphase.selq11)=0 v(xmod.xphase.selq12)=0
 
 * KLU factors this matrix in about half the time of the default solver
 .option klu

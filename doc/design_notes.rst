@@ -316,12 +316,79 @@ A phase generator with fewer gates in series
   capacitors or 1 um devices in the short delays; abstol = 1e-11 helped
   only in part. Taken one change at a time on the old circuit, the short
   delays alone stalled the same way during the supply ramp and the latch
-  drivers alone ran as before. The cause was not found within this stop, so
-  only the latch drivers are kept: each sel and chop latch drives its line
-  and its complement with its own two inverters at pg_drv's size (cell
-  pg_latchd), which removes 28 drivers and 56 MOSFETs. The 12-cycle run then
-  took 8% less CPU at the same points and bits. conv_cpu_time and
+  drivers alone ran as before. The cause was not found, so commit aaacd0c
+  took only the latch drivers: each sel and chop latch drove its line and
+  its complement with its own two inverters at pg_drv's size (cell
+  pg_latchd), which removed 28 drivers and 56 MOSFETs. The 12-cycle run then
+  took 8% less CPU at the same points and bits. The pd deck at ff that the
+  CI run of commit aaacd0c wrote, run again outside signoff beside a copy
+  whose phase_gen is that of commit d2ec571, both started together, took
+  399 s of CPU for 19,146 accepted points against 473 s for 19,104, so the
+  power-down runs did not stall with the latch drivers.
+
+  Cause of the revert: in the clean-clone CI run of commit aaacd0c the
+  conversion at ss stopped at 3.764 ms, about 122 cycles after the release,
+  with ngspice's "timestep too small" (a step of 1.25e-18 s) at the internal
+  drain node of the comparator's device x7. Only the three corners'
+  conversions at the 12 and 20 cycles of the trials and the other benches
+  had been run on that circuit before it was committed, never a whole
+  conversion at ss. Fix: phase_gen goes back to the circuit of commit
+  d2ec571, whose whole conversions met every row at the three corners in
+  the CI run of commit 22bd9d6, and the latch drivers wait until a whole
+  conversion at every corner has been run on them. conv_cpu_time and
   ci_cpu_time stay on the pending list.
+
+  A looser truncation test on the circuit with the latch drivers (commit
+  aaacd0c): the conv deck that `signoff sim` wrote at tt and ff, run outside
+  signoff for the 20 cycles after the release, five to six runs sharing
+  eight cores, the bits and latch changes read by the conv bench's own code.
+  The rows at tt and the row of trtol 2 with bypass at ff ran without the
+  project's ngspice start file (no ngbehavior=hsa), the other three with it;
+  the bits of each corner agree across all rows.
+
+  ====================================  ======  ========  ========  ==========  ======================
+  Settings (20 cycles)                  Corner  Accepted  Rejected  Iterations  Latch changes
+  ====================================  ======  ========  ========  ==========  ======================
+  as used (trtol 1, bypass)             tt      44,307    17,315    201,995     0
+  trtol 2 (set xtrtol=2), bypass        tt      35,384    14,119    172,449     bsh 1
+  as used (trtol 1, bypass)             ff      43,811    17,343    198,819     0
+  trtol 2, bypass                       ff      34,935    14,121    169,423     bsh 7
+  trtol 2, no bypass                    ff      34,726    13,899    167,161     0
+  trtol 3, no bypass                    ff      30,529    12,349    154,484     rst 1
+  ====================================  ======  ========  ========  ==========  ======================
+
+  The latch drivers did not cure the flips of bsh under trtol 2: at ff, 141
+  ns after the clock's falling edge, with every input of the latch still,
+  bsh fell from 1.98 to 0.13 V in one step of 0.85 ns that followed steps of
+  27, 21 and 13 ns, and hen and henb moved by 21 and 26 mV in the same step
+  with nothing else in the table moving. With device bypass off the
+  same tolerance gave no change at ff, so the flips come with bypass and the
+  looser test together; why the solver accepts the other state was not
+  found. Without bypass, the 16% fewer iterations of trtol 2 mostly go to
+  the loads that bypass saves: the two ff runs of 'as used' and 'trtol 2, no
+  bypass', started together, took 1,051 and 1,008 s of CPU, 4% apart, which
+  does not justify holding a new setting against the 50 ns reference at
+  every corner. The truncation tolerance and bypass stay as they are.
+
+  A run of the tt deck with every node saved counted 344 crossings of
+  mid-swing in two cycles after the release, 3,440 accepted points: 184 on
+  phase_gen's internal nodes, 64 in the comparator, 61 on the modulator's
+  phase and bus lines, and 12 in the logic's output cells, about ten points a
+  crossing.
+
+  The same decks ran two to four times slower on this stop's machine than
+  on the last one. In the clean-clone CI run of commit aaacd0c the model
+  bench printed 0.76 CPU minutes at tt against 0.35 to 0.37, int1_chop took
+  12.3 minutes against 3.2 to 3.4, the flow 5.5 against 2.6, and the
+  conversions at tt and ff had used more than 90 CPU minutes each before
+  their transients ended, against 31.1 to 31.4 minutes in the CI run of
+  commit 22bd9d6; the conv deck at tt took about 26 ms of CPU an accepted
+  point in the trials of this stop (780 s for 30,279 points over the 17
+  cycles after the release) against about 5.2 ms (141.5 s for 27,048 points)
+  in the trials above. CPU minutes from the two machines are not compared.
+  The conv bench's time-out in the sign-off configuration, a guard against
+  a hung run, was 100 minutes of wall time; it is 180 minutes now, so that a
+  conversion on the slower machine is judged on its rows.
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs

@@ -211,120 +211,260 @@ C {devices/lab_pin.sym} 300 1200 0 0 {name=l140 sig_type=std_logic lab=vsampb}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l141 sig_type=std_logic lab=vsamp}
 C {devices/lab_pin.sym} 360 1260 0 0 {name=l142 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 1260 0 0 {name=l143 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 2400 1200 0 0 {name=x38}
+C {pg_latch.sym} 2400 1200 0 0 {name=x38}
 C {devices/lab_pin.sym} 2300 1200 0 0 {name=l160 sig_type=std_logic lab=sel_in0}
 C {devices/lab_pin.sym} 2300 1220 0 0 {name=l161 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2300 1240 0 0 {name=l162 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2500 1200 0 0 {name=l163 sig_type=std_logic lab=sel0}
-C {devices/lab_pin.sym} 2500 1220 0 0 {name=l164 sig_type=std_logic lab=selb0}
+C {devices/lab_pin.sym} 2500 1200 0 0 {name=l163 sig_type=std_logic lab=selq0}
+C {devices/lab_pin.sym} 2500 1220 0 0 {name=l164 sig_type=std_logic lab=selqb0}
 C {devices/lab_pin.sym} 2360 1300 0 0 {name=l165 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2400 1300 0 0 {name=l166 sig_type=std_logic lab=VSS}
-T {sel latch; its own inverters drive sel and selb} 2360 1140 0 0 0.3 0.3 {}
-C {pg_latchd.sym} 400 1500 0 0 {name=x41}
+T {sel latch} 2360 1140 0 0 0.3 0.3 {}
+C {pg_drv.sym} 2800 1200 0 0 {name=x39}
+C {devices/lab_pin.sym} 2700 1200 0 0 {name=l167 sig_type=std_logic lab=selqb0}
+C {devices/lab_pin.sym} 2900 1200 0 0 {name=l168 sig_type=std_logic lab=sel0}
+C {devices/lab_pin.sym} 2760 1260 0 0 {name=l169 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2800 1260 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 0 1500 0 0 {name=x40}
+C {devices/lab_pin.sym} -100 1500 0 0 {name=l171 sig_type=std_logic lab=sel0}
+C {devices/lab_pin.sym} 100 1500 0 0 {name=l172 sig_type=std_logic lab=selb0}
+C {devices/lab_pin.sym} -40 1560 0 0 {name=l173 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 1560 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 400 1500 0 0 {name=x41}
 C {devices/lab_pin.sym} 300 1500 0 0 {name=l175 sig_type=std_logic lab=sel_in1}
 C {devices/lab_pin.sym} 300 1520 0 0 {name=l176 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 300 1540 0 0 {name=l177 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 500 1500 0 0 {name=l178 sig_type=std_logic lab=sel1}
-C {devices/lab_pin.sym} 500 1520 0 0 {name=l179 sig_type=std_logic lab=selb1}
+C {devices/lab_pin.sym} 500 1500 0 0 {name=l178 sig_type=std_logic lab=selq1}
+C {devices/lab_pin.sym} 500 1520 0 0 {name=l179 sig_type=std_logic lab=selqb1}
 C {devices/lab_pin.sym} 360 1600 0 0 {name=l180 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 1600 0 0 {name=l181 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 1600 1500 0 0 {name=x44}
+C {pg_drv.sym} 800 1500 0 0 {name=x42}
+C {devices/lab_pin.sym} 700 1500 0 0 {name=l182 sig_type=std_logic lab=selqb1}
+C {devices/lab_pin.sym} 900 1500 0 0 {name=l183 sig_type=std_logic lab=sel1}
+C {devices/lab_pin.sym} 760 1560 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 1560 0 0 {name=l185 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 1200 1500 0 0 {name=x43}
+C {devices/lab_pin.sym} 1100 1500 0 0 {name=l186 sig_type=std_logic lab=sel1}
+C {devices/lab_pin.sym} 1300 1500 0 0 {name=l187 sig_type=std_logic lab=selb1}
+C {devices/lab_pin.sym} 1160 1560 0 0 {name=l188 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 1560 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 1600 1500 0 0 {name=x44}
 C {devices/lab_pin.sym} 1500 1500 0 0 {name=l190 sig_type=std_logic lab=sel_in2}
 C {devices/lab_pin.sym} 1500 1520 0 0 {name=l191 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1500 1540 0 0 {name=l192 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1700 1500 0 0 {name=l193 sig_type=std_logic lab=sel2}
-C {devices/lab_pin.sym} 1700 1520 0 0 {name=l194 sig_type=std_logic lab=selb2}
+C {devices/lab_pin.sym} 1700 1500 0 0 {name=l193 sig_type=std_logic lab=selq2}
+C {devices/lab_pin.sym} 1700 1520 0 0 {name=l194 sig_type=std_logic lab=selqb2}
 C {devices/lab_pin.sym} 1560 1600 0 0 {name=l195 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 1600 0 0 {name=l196 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 2800 1500 0 0 {name=x47}
+C {pg_drv.sym} 2000 1500 0 0 {name=x45}
+C {devices/lab_pin.sym} 1900 1500 0 0 {name=l197 sig_type=std_logic lab=selqb2}
+C {devices/lab_pin.sym} 2100 1500 0 0 {name=l198 sig_type=std_logic lab=sel2}
+C {devices/lab_pin.sym} 1960 1560 0 0 {name=l199 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2000 1560 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 2400 1500 0 0 {name=x46}
+C {devices/lab_pin.sym} 2300 1500 0 0 {name=l201 sig_type=std_logic lab=sel2}
+C {devices/lab_pin.sym} 2500 1500 0 0 {name=l202 sig_type=std_logic lab=selb2}
+C {devices/lab_pin.sym} 2360 1560 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 1560 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 2800 1500 0 0 {name=x47}
 C {devices/lab_pin.sym} 2700 1500 0 0 {name=l205 sig_type=std_logic lab=sel_in3}
 C {devices/lab_pin.sym} 2700 1520 0 0 {name=l206 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2700 1540 0 0 {name=l207 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2900 1500 0 0 {name=l208 sig_type=std_logic lab=sel3}
-C {devices/lab_pin.sym} 2900 1520 0 0 {name=l209 sig_type=std_logic lab=selb3}
+C {devices/lab_pin.sym} 2900 1500 0 0 {name=l208 sig_type=std_logic lab=selq3}
+C {devices/lab_pin.sym} 2900 1520 0 0 {name=l209 sig_type=std_logic lab=selqb3}
 C {devices/lab_pin.sym} 2760 1600 0 0 {name=l210 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2800 1600 0 0 {name=l211 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 800 1800 0 0 {name=x50}
+C {pg_drv.sym} 0 1800 0 0 {name=x48}
+C {devices/lab_pin.sym} -100 1800 0 0 {name=l212 sig_type=std_logic lab=selqb3}
+C {devices/lab_pin.sym} 100 1800 0 0 {name=l213 sig_type=std_logic lab=sel3}
+C {devices/lab_pin.sym} -40 1860 0 0 {name=l214 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 1860 0 0 {name=l215 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 400 1800 0 0 {name=x49}
+C {devices/lab_pin.sym} 300 1800 0 0 {name=l216 sig_type=std_logic lab=sel3}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l217 sig_type=std_logic lab=selb3}
+C {devices/lab_pin.sym} 360 1860 0 0 {name=l218 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 1860 0 0 {name=l219 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 800 1800 0 0 {name=x50}
 C {devices/lab_pin.sym} 700 1800 0 0 {name=l220 sig_type=std_logic lab=sel_in4}
 C {devices/lab_pin.sym} 700 1820 0 0 {name=l221 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 700 1840 0 0 {name=l222 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 900 1800 0 0 {name=l223 sig_type=std_logic lab=sel4}
-C {devices/lab_pin.sym} 900 1820 0 0 {name=l224 sig_type=std_logic lab=selb4}
+C {devices/lab_pin.sym} 900 1800 0 0 {name=l223 sig_type=std_logic lab=selq4}
+C {devices/lab_pin.sym} 900 1820 0 0 {name=l224 sig_type=std_logic lab=selqb4}
 C {devices/lab_pin.sym} 760 1900 0 0 {name=l225 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 1900 0 0 {name=l226 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 2000 1800 0 0 {name=x53}
+C {pg_drv.sym} 1200 1800 0 0 {name=x51}
+C {devices/lab_pin.sym} 1100 1800 0 0 {name=l227 sig_type=std_logic lab=selqb4}
+C {devices/lab_pin.sym} 1300 1800 0 0 {name=l228 sig_type=std_logic lab=sel4}
+C {devices/lab_pin.sym} 1160 1860 0 0 {name=l229 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 1860 0 0 {name=l230 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 1600 1800 0 0 {name=x52}
+C {devices/lab_pin.sym} 1500 1800 0 0 {name=l231 sig_type=std_logic lab=sel4}
+C {devices/lab_pin.sym} 1700 1800 0 0 {name=l232 sig_type=std_logic lab=selb4}
+C {devices/lab_pin.sym} 1560 1860 0 0 {name=l233 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 1860 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 2000 1800 0 0 {name=x53}
 C {devices/lab_pin.sym} 1900 1800 0 0 {name=l235 sig_type=std_logic lab=sel_in5}
 C {devices/lab_pin.sym} 1900 1820 0 0 {name=l236 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1900 1840 0 0 {name=l237 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2100 1800 0 0 {name=l238 sig_type=std_logic lab=sel5}
-C {devices/lab_pin.sym} 2100 1820 0 0 {name=l239 sig_type=std_logic lab=selb5}
+C {devices/lab_pin.sym} 2100 1800 0 0 {name=l238 sig_type=std_logic lab=selq5}
+C {devices/lab_pin.sym} 2100 1820 0 0 {name=l239 sig_type=std_logic lab=selqb5}
 C {devices/lab_pin.sym} 1960 1900 0 0 {name=l240 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2000 1900 0 0 {name=l241 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 0 2100 0 0 {name=x56}
+C {pg_drv.sym} 2400 1800 0 0 {name=x54}
+C {devices/lab_pin.sym} 2300 1800 0 0 {name=l242 sig_type=std_logic lab=selqb5}
+C {devices/lab_pin.sym} 2500 1800 0 0 {name=l243 sig_type=std_logic lab=sel5}
+C {devices/lab_pin.sym} 2360 1860 0 0 {name=l244 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 1860 0 0 {name=l245 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 2800 1800 0 0 {name=x55}
+C {devices/lab_pin.sym} 2700 1800 0 0 {name=l246 sig_type=std_logic lab=sel5}
+C {devices/lab_pin.sym} 2900 1800 0 0 {name=l247 sig_type=std_logic lab=selb5}
+C {devices/lab_pin.sym} 2760 1860 0 0 {name=l248 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2800 1860 0 0 {name=l249 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 0 2100 0 0 {name=x56}
 C {devices/lab_pin.sym} -100 2100 0 0 {name=l250 sig_type=std_logic lab=sel_in6}
 C {devices/lab_pin.sym} -100 2120 0 0 {name=l251 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -100 2140 0 0 {name=l252 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 100 2100 0 0 {name=l253 sig_type=std_logic lab=sel6}
-C {devices/lab_pin.sym} 100 2120 0 0 {name=l254 sig_type=std_logic lab=selb6}
+C {devices/lab_pin.sym} 100 2100 0 0 {name=l253 sig_type=std_logic lab=selq6}
+C {devices/lab_pin.sym} 100 2120 0 0 {name=l254 sig_type=std_logic lab=selqb6}
 C {devices/lab_pin.sym} -40 2200 0 0 {name=l255 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 2200 0 0 {name=l256 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 1200 2100 0 0 {name=x59}
+C {pg_drv.sym} 400 2100 0 0 {name=x57}
+C {devices/lab_pin.sym} 300 2100 0 0 {name=l257 sig_type=std_logic lab=selqb6}
+C {devices/lab_pin.sym} 500 2100 0 0 {name=l258 sig_type=std_logic lab=sel6}
+C {devices/lab_pin.sym} 360 2160 0 0 {name=l259 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 2160 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 800 2100 0 0 {name=x58}
+C {devices/lab_pin.sym} 700 2100 0 0 {name=l261 sig_type=std_logic lab=sel6}
+C {devices/lab_pin.sym} 900 2100 0 0 {name=l262 sig_type=std_logic lab=selb6}
+C {devices/lab_pin.sym} 760 2160 0 0 {name=l263 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 2160 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 1200 2100 0 0 {name=x59}
 C {devices/lab_pin.sym} 1100 2100 0 0 {name=l265 sig_type=std_logic lab=sel_in7}
 C {devices/lab_pin.sym} 1100 2120 0 0 {name=l266 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1100 2140 0 0 {name=l267 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1300 2100 0 0 {name=l268 sig_type=std_logic lab=sel7}
-C {devices/lab_pin.sym} 1300 2120 0 0 {name=l269 sig_type=std_logic lab=selb7}
+C {devices/lab_pin.sym} 1300 2100 0 0 {name=l268 sig_type=std_logic lab=selq7}
+C {devices/lab_pin.sym} 1300 2120 0 0 {name=l269 sig_type=std_logic lab=selqb7}
 C {devices/lab_pin.sym} 1160 2200 0 0 {name=l270 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 2200 0 0 {name=l271 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 2400 2100 0 0 {name=x62}
+C {pg_drv.sym} 1600 2100 0 0 {name=x60}
+C {devices/lab_pin.sym} 1500 2100 0 0 {name=l272 sig_type=std_logic lab=selqb7}
+C {devices/lab_pin.sym} 1700 2100 0 0 {name=l273 sig_type=std_logic lab=sel7}
+C {devices/lab_pin.sym} 1560 2160 0 0 {name=l274 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 2160 0 0 {name=l275 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 2000 2100 0 0 {name=x61}
+C {devices/lab_pin.sym} 1900 2100 0 0 {name=l276 sig_type=std_logic lab=sel7}
+C {devices/lab_pin.sym} 2100 2100 0 0 {name=l277 sig_type=std_logic lab=selb7}
+C {devices/lab_pin.sym} 1960 2160 0 0 {name=l278 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2000 2160 0 0 {name=l279 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 2400 2100 0 0 {name=x62}
 C {devices/lab_pin.sym} 2300 2100 0 0 {name=l280 sig_type=std_logic lab=sel_in8}
 C {devices/lab_pin.sym} 2300 2120 0 0 {name=l281 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2300 2140 0 0 {name=l282 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2500 2100 0 0 {name=l283 sig_type=std_logic lab=sel8}
-C {devices/lab_pin.sym} 2500 2120 0 0 {name=l284 sig_type=std_logic lab=selb8}
+C {devices/lab_pin.sym} 2500 2100 0 0 {name=l283 sig_type=std_logic lab=selq8}
+C {devices/lab_pin.sym} 2500 2120 0 0 {name=l284 sig_type=std_logic lab=selqb8}
 C {devices/lab_pin.sym} 2360 2200 0 0 {name=l285 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2400 2200 0 0 {name=l286 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 400 2400 0 0 {name=x65}
+C {pg_drv.sym} 2800 2100 0 0 {name=x63}
+C {devices/lab_pin.sym} 2700 2100 0 0 {name=l287 sig_type=std_logic lab=selqb8}
+C {devices/lab_pin.sym} 2900 2100 0 0 {name=l288 sig_type=std_logic lab=sel8}
+C {devices/lab_pin.sym} 2760 2160 0 0 {name=l289 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2800 2160 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 0 2400 0 0 {name=x64}
+C {devices/lab_pin.sym} -100 2400 0 0 {name=l291 sig_type=std_logic lab=sel8}
+C {devices/lab_pin.sym} 100 2400 0 0 {name=l292 sig_type=std_logic lab=selb8}
+C {devices/lab_pin.sym} -40 2460 0 0 {name=l293 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 2460 0 0 {name=l294 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 400 2400 0 0 {name=x65}
 C {devices/lab_pin.sym} 300 2400 0 0 {name=l295 sig_type=std_logic lab=sel_in9}
 C {devices/lab_pin.sym} 300 2420 0 0 {name=l296 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 300 2440 0 0 {name=l297 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 500 2400 0 0 {name=l298 sig_type=std_logic lab=sel9}
-C {devices/lab_pin.sym} 500 2420 0 0 {name=l299 sig_type=std_logic lab=selb9}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=l298 sig_type=std_logic lab=selq9}
+C {devices/lab_pin.sym} 500 2420 0 0 {name=l299 sig_type=std_logic lab=selqb9}
 C {devices/lab_pin.sym} 360 2500 0 0 {name=l300 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 2500 0 0 {name=l301 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 1600 2400 0 0 {name=x68}
+C {pg_drv.sym} 800 2400 0 0 {name=x66}
+C {devices/lab_pin.sym} 700 2400 0 0 {name=l302 sig_type=std_logic lab=selqb9}
+C {devices/lab_pin.sym} 900 2400 0 0 {name=l303 sig_type=std_logic lab=sel9}
+C {devices/lab_pin.sym} 760 2460 0 0 {name=l304 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 2460 0 0 {name=l305 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 1200 2400 0 0 {name=x67}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l306 sig_type=std_logic lab=sel9}
+C {devices/lab_pin.sym} 1300 2400 0 0 {name=l307 sig_type=std_logic lab=selb9}
+C {devices/lab_pin.sym} 1160 2460 0 0 {name=l308 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 2460 0 0 {name=l309 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 1600 2400 0 0 {name=x68}
 C {devices/lab_pin.sym} 1500 2400 0 0 {name=l310 sig_type=std_logic lab=sel_in10}
 C {devices/lab_pin.sym} 1500 2420 0 0 {name=l311 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1500 2440 0 0 {name=l312 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1700 2400 0 0 {name=l313 sig_type=std_logic lab=sel10}
-C {devices/lab_pin.sym} 1700 2420 0 0 {name=l314 sig_type=std_logic lab=selb10}
+C {devices/lab_pin.sym} 1700 2400 0 0 {name=l313 sig_type=std_logic lab=selq10}
+C {devices/lab_pin.sym} 1700 2420 0 0 {name=l314 sig_type=std_logic lab=selqb10}
 C {devices/lab_pin.sym} 1560 2500 0 0 {name=l315 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 2500 0 0 {name=l316 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 2800 2400 0 0 {name=x71}
+C {pg_drv.sym} 2000 2400 0 0 {name=x69}
+C {devices/lab_pin.sym} 1900 2400 0 0 {name=l317 sig_type=std_logic lab=selqb10}
+C {devices/lab_pin.sym} 2100 2400 0 0 {name=l318 sig_type=std_logic lab=sel10}
+C {devices/lab_pin.sym} 1960 2460 0 0 {name=l319 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2000 2460 0 0 {name=l320 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 2400 2400 0 0 {name=x70}
+C {devices/lab_pin.sym} 2300 2400 0 0 {name=l321 sig_type=std_logic lab=sel10}
+C {devices/lab_pin.sym} 2500 2400 0 0 {name=l322 sig_type=std_logic lab=selb10}
+C {devices/lab_pin.sym} 2360 2460 0 0 {name=l323 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 2460 0 0 {name=l324 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 2800 2400 0 0 {name=x71}
 C {devices/lab_pin.sym} 2700 2400 0 0 {name=l325 sig_type=std_logic lab=sel_in11}
 C {devices/lab_pin.sym} 2700 2420 0 0 {name=l326 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2700 2440 0 0 {name=l327 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2900 2400 0 0 {name=l328 sig_type=std_logic lab=sel11}
-C {devices/lab_pin.sym} 2900 2420 0 0 {name=l329 sig_type=std_logic lab=selb11}
+C {devices/lab_pin.sym} 2900 2400 0 0 {name=l328 sig_type=std_logic lab=selq11}
+C {devices/lab_pin.sym} 2900 2420 0 0 {name=l329 sig_type=std_logic lab=selqb11}
 C {devices/lab_pin.sym} 2760 2500 0 0 {name=l330 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2800 2500 0 0 {name=l331 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 800 2700 0 0 {name=x74}
+C {pg_drv.sym} 0 2700 0 0 {name=x72}
+C {devices/lab_pin.sym} -100 2700 0 0 {name=l332 sig_type=std_logic lab=selqb11}
+C {devices/lab_pin.sym} 100 2700 0 0 {name=l333 sig_type=std_logic lab=sel11}
+C {devices/lab_pin.sym} -40 2760 0 0 {name=l334 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 2760 0 0 {name=l335 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 400 2700 0 0 {name=x73}
+C {devices/lab_pin.sym} 300 2700 0 0 {name=l336 sig_type=std_logic lab=sel11}
+C {devices/lab_pin.sym} 500 2700 0 0 {name=l337 sig_type=std_logic lab=selb11}
+C {devices/lab_pin.sym} 360 2760 0 0 {name=l338 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 2760 0 0 {name=l339 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 800 2700 0 0 {name=x74}
 C {devices/lab_pin.sym} 700 2700 0 0 {name=l340 sig_type=std_logic lab=sel_in12}
 C {devices/lab_pin.sym} 700 2720 0 0 {name=l341 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 700 2740 0 0 {name=l342 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 900 2700 0 0 {name=l343 sig_type=std_logic lab=sel12}
-C {devices/lab_pin.sym} 900 2720 0 0 {name=l344 sig_type=std_logic lab=selb12}
+C {devices/lab_pin.sym} 900 2700 0 0 {name=l343 sig_type=std_logic lab=selq12}
+C {devices/lab_pin.sym} 900 2720 0 0 {name=l344 sig_type=std_logic lab=selqb12}
 C {devices/lab_pin.sym} 760 2800 0 0 {name=l345 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 2800 0 0 {name=l346 sig_type=std_logic lab=VSS}
-C {pg_latchd.sym} 2000 2700 0 0 {name=x77}
+C {pg_drv.sym} 1200 2700 0 0 {name=x75}
+C {devices/lab_pin.sym} 1100 2700 0 0 {name=l347 sig_type=std_logic lab=selqb12}
+C {devices/lab_pin.sym} 1300 2700 0 0 {name=l348 sig_type=std_logic lab=sel12}
+C {devices/lab_pin.sym} 1160 2760 0 0 {name=l349 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 2760 0 0 {name=l350 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 1600 2700 0 0 {name=x76}
+C {devices/lab_pin.sym} 1500 2700 0 0 {name=l351 sig_type=std_logic lab=sel12}
+C {devices/lab_pin.sym} 1700 2700 0 0 {name=l352 sig_type=std_logic lab=selb12}
+C {devices/lab_pin.sym} 1560 2760 0 0 {name=l353 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 2760 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {pg_latch.sym} 2000 2700 0 0 {name=x77}
 C {devices/lab_pin.sym} 1900 2700 0 0 {name=l355 sig_type=std_logic lab=chop_in}
 C {devices/lab_pin.sym} 1900 2720 0 0 {name=l356 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1900 2740 0 0 {name=l357 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2100 2700 0 0 {name=l358 sig_type=std_logic lab=chop}
-C {devices/lab_pin.sym} 2100 2720 0 0 {name=l359 sig_type=std_logic lab=chopb}
+C {devices/lab_pin.sym} 2100 2700 0 0 {name=l358 sig_type=std_logic lab=chopq}
+C {devices/lab_pin.sym} 2100 2720 0 0 {name=l359 sig_type=std_logic lab=chopqb}
 C {devices/lab_pin.sym} 1960 2800 0 0 {name=l360 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2000 2800 0 0 {name=l361 sig_type=std_logic lab=VSS}
-T {chop latch; its own inverters drive chop and chopb} 1960 2640 0 0 0.3 0.3 {}
+T {chop latch} 1960 2640 0 0 0.3 0.3 {}
+C {pg_drv.sym} 2400 2700 0 0 {name=x78}
+C {devices/lab_pin.sym} 2300 2700 0 0 {name=l362 sig_type=std_logic lab=chopqb}
+C {devices/lab_pin.sym} 2500 2700 0 0 {name=l363 sig_type=std_logic lab=chop}
+C {devices/lab_pin.sym} 2360 2760 0 0 {name=l364 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 2760 0 0 {name=l365 sig_type=std_logic lab=VSS}
+C {pg_drv.sym} 2800 2700 0 0 {name=x79}
+C {devices/lab_pin.sym} 2700 2700 0 0 {name=l366 sig_type=std_logic lab=chop}
+C {devices/lab_pin.sym} 2900 2700 0 0 {name=l367 sig_type=std_logic lab=chopb}
+C {devices/lab_pin.sym} 2760 2760 0 0 {name=l368 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2800 2760 0 0 {name=l369 sig_type=std_logic lab=VSS}
 C {pg_latch.sym} 0 3000 0 0 {name=x80}
 C {devices/lab_pin.sym} -100 3000 0 0 {name=l370 sig_type=std_logic lab=rst_in}
 C {devices/lab_pin.sym} -100 3020 0 0 {name=l371 sig_type=std_logic lab=en}
