@@ -329,8 +329,10 @@ A phase generator with fewer gates in series
   Cause of the revert: in the clean-clone CI run of commit aaacd0c the
   conversion at ss stopped at 3.764 ms, about 122 cycles after the release,
   with ngspice's "timestep too small" (a step of 1.25e-18 s) at the internal
-  drain node of the comparator's device x7. Only the three corners'
-  conversions at the 12 and 20 cycles of the trials and the other benches
+  drain node of the comparator's device x7; the conversions at tt and ff
+  ended with codes 1004 and 1140 (1003 and 1139 before), no latch change,
+  in 91.1 and 91.6 minutes of one core on a slower machine (below). Only
+  the 12- and 20-cycle trials at the three corners and the other benches
   had been run on that circuit before it was committed, never a whole
   conversion at ss. Fix: phase_gen goes back to the circuit of commit
   d2ec571, whose whole conversions met every row at the three corners in
@@ -376,14 +378,15 @@ A phase generator with fewer gates in series
   phase and bus lines, and 12 in the logic's output cells, about ten points a
   crossing.
 
-  The same decks ran two to four times slower on this stop's machine than
-  on the last one. In the clean-clone CI run of commit aaacd0c the model
+  The runs of commit aaacd0c above were made on a machine two to four times
+  slower than the one of the earlier trials and CI runs. In the clean-clone
+  CI run of commit aaacd0c the model
   bench printed 0.76 CPU minutes at tt against 0.35 to 0.37, int1_chop took
   12.3 minutes against 3.2 to 3.4, the flow 5.5 against 2.6, and the
-  conversions at tt and ff had used more than 90 CPU minutes each before
-  their transients ended, against 31.1 to 31.4 minutes in the CI run of
-  commit 22bd9d6; the conv deck at tt took about 26 ms of CPU an accepted
-  point in the trials of this stop (780 s for 30,279 points over the 17
+  conversions at tt and ff printed 91.13 and 91.58 CPU minutes, against
+  31.24 and 31.14 in the CI run of commit 22bd9d6 on a circuit with more
+  devices; the conv deck at tt took about 26 ms of CPU an accepted
+  point in the trials on that machine (780 s for 30,279 points over the 17
   cycles after the release) against about 5.2 ms (141.5 s for 27,048 points)
   in the trials above. CPU minutes from the two machines are not compared.
   The conv bench's time-out in the sign-off configuration, a guard against

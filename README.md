@@ -467,6 +467,16 @@ about 67 if each conversion took the 24.2 minutes that it takes alone: within
 CI's limit of 120 minutes, but over the budget of 120 CPU minutes (ci_cpu_time
 on the pending list).
 
+The clean-clone CI run of commit aaacd0c, whose phase_gen let each sel and
+chop latch drive its own line, ran on a machine two to four times slower than
+the one of the table above (the model bench 0.76 CPU minutes against 0.35,
+conversions of 91.1 and 91.6 CPU minutes at tt and ff), and its conversion at
+ss stopped with a time step too small in the comparator, so phase_gen is back
+to the circuit of commit 22bd9d6 that the table describes (design notes, 'A
+phase generator with fewer gates in series'). The conv bench's time-out in
+`signoff/padtempadc.toml` is 180 minutes of wall time, a guard against a hung
+run that a conversion on such a machine stays within.
+
 ## Layout of the project
 
 | Folder | Contents |
