@@ -477,6 +477,12 @@ phase generator with fewer gates in series'). The conv bench's time-out in
 `signoff/padtempadc.toml` is 180 minutes of wall time, a guard against a hung
 run that a conversion on such a machine stays within.
 
+The clean-clone CI run of commit 0ca562d, the circuit of commit 22bd9d6, on
+the same slower machine: the seven drawn cells' configurations ended SIGNOFF
+PASS, padtempadc met 33 of 33 rows, and the conversions gave codes 1003, 918
+and 1139 with no latch change, as in the CI run of commit 22bd9d6, in 96.36
+(tt), 96.62 (ss) and 95.46 (ff) CPU minutes. Its planted faults were still running when this paragraph was written, so its last line and CPU total are not recorded here.
+
 ## Layout of the project
 
 | Folder | Contents |
