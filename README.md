@@ -481,7 +481,10 @@ The clean-clone CI run of commit 0ca562d, the circuit of commit 22bd9d6, on
 the same slower machine: the seven drawn cells' configurations ended SIGNOFF
 PASS, padtempadc met 33 of 33 rows, and the conversions gave codes 1003, 918
 and 1139 with no latch change, as in the CI run of commit 22bd9d6, in 96.36
-(tt), 96.62 (ss) and 95.46 (ff) CPU minutes. Every configuration ended SIGNOFF PASS, .ci/run printed 474.6 CPU minutes (its exit code was not recorded), about three times the 154.0 of the run of commit 22bd9d6.
+(tt), 96.62 (ss) and 95.46 (ff) CPU minutes. padtempadc's configuration
+ended SIGNOFF PASS too, and .ci/run printed 474.6 CPU minutes (its exit code
+was not recorded), about three times the 154.0 of the run of commit 22bd9d6;
+on two such cores it would take about four hours, over CI's 120 minutes.
 
 ## Layout of the project
 
