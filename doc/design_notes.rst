@@ -393,6 +393,47 @@ A phase generator with fewer gates in series
   a hung run, was 100 minutes of wall time; it is 180 minutes now, so that a
   conversion on the slower machine is judged on its rows.
 
+Trapezoidal integration in the whole-macro runs
+  Trapezoidal integration allows longer steps than Gear for the same local
+  truncation error, so it was tried on the circuit of commit 08b48ad. The
+  conv deck that `signoff sim` wrote at each corner was run outside signoff
+  for the 20 cycles after the release, with the bits, x1 1 us before each
+  edge and the latch changes read by the conv bench's own code. The
+  reference is Gear with steps of at most 50 ns and no bypass. The runs were
+  made on a third machine (eight AMD EPYC cores), where the conv deck at tt
+  took about 13 ms an accepted point. The first three rows below ran in one
+  batch and their seconds are wall time from the deck's start to its table.
+  The other rows ran in a second batch of seven runs and give CPU seconds.
+
+  ====================================  ======  ========  ======  ==================  =================
+  Settings (20 cycles)                  Corner  Accepted  Seconds Bits                Latch changes
+  ====================================  ======  ========  ======  ==================  =================
+  as used (Gear, bypass)                tt      42,457    560     same as reference   0
+  trapezoidal, bypass                   tt      31,317    414     same                bsh 10, rst 1
+  reference (Gear, 50 ns, no bypass)    tt      55,163    796     reference           0
+  trapezoidal, no bypass                tt      31,177    573     same                bsh 10, rst 1
+  trapezoidal, no bypass                ss      32,198    645     same                0
+  trapezoidal, no bypass                ff      30,959    596     same                bsh 8
+  reference                             ss      55,985    927     reference           0
+  reference                             ff      55,118    894     reference           0
+  ====================================  ======  ========  ======  ==================  =================
+
+  x1 stayed within 12 uV of the reference at tt. Under trapezoidal
+  integration bsh took the other state 31 to 34 ns before its window opened,
+  in one step of 1.7 to 3.1 ns that followed steps of 15 to 42 ns, while bs
+  sat at the held level, so the latch moved against its own input. That is
+  the solver's, as with the looser truncation tests above. Without bypass
+  the points that trapezoidal integration saves go to the device loads that
+  bypass skips. Gear stays in use.
+
+  At 560 s for the 772 us of the first row, a whole conversion of 4.16 ms
+  on the EPYC machine costs about 50 minutes, two and a half times its
+  aim of 20 CPU minutes, and on the slower machine of commit aaacd0c it
+  took nearly five times. Neither the solver's settings nor the phase
+  generator variants above come near that. Only a circuit with far fewer
+  crossings or devices a cycle would, so conv_cpu_time and ci_cpu_time stay
+  on the pending list.
+
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs
   in phi2d moved the wrong bus or both, ota1 slewed to its rail and stayed
