@@ -421,8 +421,13 @@ Trapezoidal integration in the whole-macro runs
   x1 stayed within 12 uV of the reference at tt. Under trapezoidal
   integration bsh took the other state 31 to 34 ns before its window opened,
   in one step of 1.7 to 3.1 ns that followed steps of 15 to 42 ns, while bs
-  sat at the held level, so the latch moved against its own input. That is
-  the solver's, as with the looser truncation tests above. Without bypass
+  sat at the held level, so the latch moved against its own input. A run
+  of the first 105 us at tt that saved the latch's own nodes showed store,
+  bsh and bshb jump together in that one step while hen, henb, bs and every
+  gate before them stayed still, and the lines around it then alternated in
+  sign from step to step, as trapezoidal integration rings. The window put
+  the latch back when it opened. That is the solver's, as with the looser
+  truncation tests above. Without bypass
   the points that trapezoidal integration saves go to the device loads that
   bypass skips. Gear stays in use.
 
