@@ -427,17 +427,18 @@ Trapezoidal integration in the whole-macro runs
   gate before them stayed still, and the lines around it then alternated in
   sign from step to step, as trapezoidal integration rings. The window put
   the latch back when it opened. That is the solver's, as with the looser
-  truncation tests above. Without bypass
-  the points that trapezoidal integration saves go to the device loads that
-  bypass skips. Gear stays in use.
+  truncation tests above. Without bypass the points that trapezoidal
+  integration saves go to the device loads that bypass skips. Gear stays in
+  use.
 
   At 560 s for the 772 us of the first row, a whole conversion of 4.16 ms
-  on the EPYC machine costs about 50 minutes, two and a half times its
-  aim of 20 CPU minutes, and on the slower machine of commit aaacd0c it
-  took nearly five times. Neither the solver's settings nor the phase
-  generator variants above come near that. Only a circuit with far fewer
-  crossings or devices a cycle would, so conv_cpu_time and ci_cpu_time stay
-  on the pending list.
+  on the EPYC machine costs about 50 minutes. The clean-clone CI run of
+  commit 1fd7d9b on that machine printed 49.05 (tt), 44.58 (ss) and 47.43
+  (ff) CPU minutes, more than twice the aim of 20, and on the slower machine
+  of commit aaacd0c a conversion took nearly five times the aim. Neither the
+  solver's settings nor the phase generator variants above come near that.
+  Only a circuit with far fewer crossings or devices a cycle would, so
+  conv_cpu_time and ci_cpu_time stay on the pending list.
 
 x1 at its rail
   The rail events of the first runs came from R1 and R3 together: a flip of bs

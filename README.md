@@ -50,7 +50,8 @@ junction areas and the estimated wire loads of `spice/`, so signoff reports
 each row as met on the schematic. Unless a row says
 otherwise, the figures are from the run of .ci/run on a clean clone of commit
 22bd9d6, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V,
-70 C). "drawn cells extracted" marks the rows whose bench holds drawn cells,
+70 C). The clean-clone run of commit 1fd7d9b, the same circuit, gave the same
+codes and the same worst figure of every row. "drawn cells extracted" marks the rows whose bench holds drawn cells,
 which it simulates extracted. signoff reports the model rows as met "on the
 schematic", because the model's block runs hold schematic blocks beside the
 extracted sensor, bias and first integrator; the figures themselves are the
@@ -431,60 +432,49 @@ that moved latches outside their windows.
 
 ## CPU time
 
-From the run of .ci/run on a clean clone of commit 22bd9d6 on an 8-core
-machine with nothing else running. The conv and model figures are the benches'
-own cpu_minutes; the others are the span of each run's files, one ngspice
-thread a run, while up to eight runs shared the cores.
+From the run of .ci/run on a clean clone of commit 1fd7d9b, with an empty
+HOME, on an 8-core AMD EPYC machine with nothing else running. The conv and
+model figures are the benches' own cpu_minutes. The others are the span of
+each run's files, one ngspice thread a run, while up to eight runs shared the
+cores.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| conv | 3 corners | 31.24 (tt), 31.38 (ss), 31.14 (ff) min of CPU, the model's block runs included |
-| wake | 3 corners, two releases each | 4.9 to 5.0 min |
-| pd | ff | 3.9 min |
-| int1_chop | 2 mismatch samples at tt | 3.2 to 3.4 min |
-| flow | 1 run, two threads | 2.6 min |
-| sleep | 3 corners | 1.7 to 1.8 min |
-| phase_gen | 3 corners | 1.2 to 1.3 min |
-| model | 3 corners and 8 mismatch samples at tt | 0.35 to 0.37 min of CPU at the corners, 0.4 to 0.5 min a run |
-| noise, bus_decode | 3 corners each | under 0.6 min |
+| conv | 3 corners | 49.05 (tt), 44.58 (ss), 47.43 (ff) min of CPU, the model's block runs included |
+| wake | 3 corners, two releases each | 4.9 to 5.3 min |
+| int1_chop | 2 mismatch samples at tt | 4.4 to 4.5 min |
+| pd | ff | 3.5 min |
+| flow | 1 run, two threads | 2.3 min |
+| sleep | 3 corners | 1.3 to 1.9 min |
+| phase_gen | 3 corners | 1.4 to 1.7 min |
+| model | 3 corners and 8 mismatch samples at tt | 0.46 to 0.50 min of CPU |
+| bus_decode, noise | 3 corners each | under 0.9 min |
 | ota1, ota2 | 3 corners each | under 0.3 min |
 | trim, startup, logic | 84, 3 and 1 runs | under 0.2 min each |
-| faults | 5 planted faults | 5.1 min of wall time in all |
+| faults | 5 planted faults | 9.1 min of wall time in all |
 
-.ci/run took 41.4 minutes of wall time and printed 154.0 CPU minutes for
-everything it waited for, against the budget of 120. A conversion takes 31.1
-to 31.4 CPU minutes, against 69.4 to 75.8 in the CI run of commit d7a92ed: the
-whole-macro decks factor with KLU, vcm_gen's divider has two resistor bodies in
-place of sixteen, and the front end's extraction is simulated with each
-transistor's fingers merged (design notes, 'Where a conversion's time goes').
-The figure depends on what runs beside a conversion: the lost record of the
-same circuit's CI run on commit 5e0f36e gave 37.9 to 40.1 minutes, and the
-conversion at tt with nothing else on the machine took 24.2 minutes of wall
-time, one thread, so about as many of CPU (design notes). It stays over its aim of 20 minutes (conv_cpu_time on the pending
-list). On a 2-core machine, two runs at a time, .ci/run would take about 77
-minutes of wall time if its CPU time were the 154 minutes measured here, and
-about 67 if each conversion took the 24.2 minutes that it takes alone: within
-CI's limit of 120 minutes, but over the budget of 120 CPU minutes (ci_cpu_time
-on the pending list).
+.ci/run exited 0 after 62 minutes of wall time, with SIGNOFF PASS on all
+eight configurations, and printed 221.7 CPU minutes for everything it waited
+for, against the budget of 120 (ci_cpu_time on the pending list). The three
+conversions take 141 of them, each more than twice its aim of 20 minutes
+(conv_cpu_time on the pending list). The conv bench at tt alone, through
+`signoff sim` with up to six other ngspice runs on the machine, took 50.48
+CPU minutes. On a 2-core machine of this speed, two runs at a time, .ci/run
+would take about 111 minutes of wall time (221.7 CPU minutes over two cores),
+just within CI's limit of 120 minutes and with almost no margin.
 
-The clean-clone CI run of commit aaacd0c, whose phase_gen let each sel and
-chop latch drive its own line, ran on a machine two to four times slower than
-the one of the table above (the model bench 0.76 CPU minutes against 0.35,
-conversions of 91.1 and 91.6 CPU minutes at tt and ff), and its conversion at
-ss stopped with a time step too small in the comparator, so phase_gen is back
-to the circuit of commit 22bd9d6 that the table describes (design notes, 'A
-phase generator with fewer gates in series'). The conv bench's time-out in
+The figure depends on the machine. The clean-clone CI run of commit 22bd9d6,
+the same circuit on a faster machine, printed 154.0 CPU minutes with
+conversions of 31.1 to 31.4 minutes. The clean-clone CI run of commit
+0ca562d, the same circuit again on a machine about twice as slow as the EPYC
+one, printed 474.6 CPU minutes with conversions of 95.5 to 96.6 minutes, and
+ended SIGNOFF PASS on every configuration. On two such cores .ci/run would
+take about four hours, over CI's limit. The conv bench's time-out in
 `signoff/padtempadc.toml` is 180 minutes of wall time, a guard against a hung
-run that a conversion on such a machine stays within.
-
-The clean-clone CI run of commit 0ca562d, the circuit of commit 22bd9d6, on
-the same slower machine: the seven drawn cells' configurations ended SIGNOFF
-PASS, padtempadc met 33 of 33 rows, and the conversions gave codes 1003, 918
-and 1139 with no latch change, as in the CI run of commit 22bd9d6, in 96.36
-(tt), 96.62 (ss) and 95.46 (ff) CPU minutes. padtempadc's configuration
-ended SIGNOFF PASS too, and .ci/run printed 474.6 CPU minutes (its exit code
-was not recorded), about three times the 154.0 of the run of commit 22bd9d6;
-on two such cores it would take about four hours, over CI's 120 minutes.
+run that a conversion on that machine stays within. What was tried to cut a
+conversion's cost, and why each trial was or was not kept, is in the design
+notes ('Where a conversion's time goes', 'A phase generator with fewer gates
+in series' and 'Trapezoidal integration in the whole-macro runs').
 
 ## Layout of the project
 
