@@ -396,8 +396,9 @@ A phase generator with fewer gates in series
 Trapezoidal integration in the whole-macro runs
   Trapezoidal integration allows longer steps than Gear for the same local
   truncation error, so it was tried on the circuit of commit 08b48ad. The
-  conv deck that `signoff sim` wrote at each corner was run outside signoff
-  for the 20 cycles after the release, with the bits, x1 1 us before each
+  conv deck that `signoff sim` wrote at each corner (schematic, with the
+  drawn cells extracted) was run outside signoff for the 20 cycles after the
+  release, with the bits, x1 1 us before each
   edge and the latch changes read by the conv bench's own code. The
   reference is Gear with steps of at most 50 ns and no bypass. The runs were
   made on a third machine (eight AMD EPYC cores), where the conv deck at tt
@@ -418,9 +419,11 @@ Trapezoidal integration in the whole-macro runs
   reference                             ff      55,118    894     reference           0
   ====================================  ======  ========  ======  ==================  =================
 
-  x1 stayed within 12 uV of the reference at tt. Under trapezoidal
-  integration bsh took the other state 31 to 34 ns before its window opened,
-  in one step of 1.7 to 3.1 ns that followed steps of 15 to 42 ns, while bs
+  At tt, x1 stayed within 18 uV of the reference with bypass and 7 uV
+  without, against 13 uV for the settings as used. In the flips read (the
+  first four at tt with bypass, the first two at ff without), bsh took the
+  other state 31 to 34 ns before its window opened, in one step of 1.7 to
+  3.1 ns that followed steps of 15 to 42 ns, while bs
   sat at the held level, so the latch moved against its own input. A run
   of the first 105 us at tt that saved the latch's own nodes showed store,
   bsh and bshb jump together in that one step while hen, henb, bs and every

@@ -51,8 +51,8 @@ each row as met on the schematic. Unless a row says
 otherwise, the figures are from the run of .ci/run on a clean clone of commit
 22bd9d6, at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V,
 70 C). The clean-clone run of commit 1fd7d9b, the same circuit, gave the same
-codes and the same worst figure of every row. "drawn cells extracted" marks the rows whose bench holds drawn cells,
-which it simulates extracted. signoff reports the model rows as met "on the
+codes and the same worst figure of every row. "drawn cells extracted" marks
+the rows whose bench holds drawn cells, which it simulates extracted. signoff reports the model rows as met "on the
 schematic", because the model's block runs hold schematic blocks beside the
 extracted sensor, bias and first integrator; the figures themselves are the
 model's.
@@ -440,7 +440,7 @@ cores.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| conv | 3 corners | 49.05 (tt), 44.58 (ss), 47.43 (ff) min of CPU, the model's block runs included |
+| conv | 3 corners | 49.05 (tt), 44.58 (ss), 47.43 (ff) min of CPU, schematic with the drawn cells extracted, the model's block runs included |
 | wake | 3 corners, two releases each | 4.9 to 5.3 min |
 | int1_chop | 2 mismatch samples at tt | 4.4 to 4.5 min |
 | pd | ff | 3.5 min |
@@ -457,9 +457,9 @@ cores.
 eight configurations, and printed 221.7 CPU minutes for everything it waited
 for, against the budget of 120 (ci_cpu_time on the pending list). The three
 conversions take 141 of them, each more than twice its aim of 20 minutes
-(conv_cpu_time on the pending list). The conv bench at tt alone, through
-`signoff sim` with up to six other ngspice runs on the machine, took 50.48
-CPU minutes. On a 2-core machine of this speed, two runs at a time, .ci/run
+(conv_cpu_time on the pending list). The conv bench at tt, run through
+`signoff sim` while up to six trial runs of ngspice shared the machine, took
+50.48 CPU minutes, with code 1003 and no latch change. On a 2-core machine of this speed, two runs at a time, .ci/run
 would take about 111 minutes of wall time (221.7 CPU minutes over two cores),
 just within CI's limit of 120 minutes and with almost no margin.
 
