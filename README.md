@@ -300,7 +300,7 @@ commit d7a92ed:
 | startup, trimmed code | 200.1 / 202.2 nA | 304.7 / 307.8 nA |
 | startup, code 8 (the row's own) | 191.0 / 193.0 nA | 385.6 / 389.2 nA |
 | bias_room, least stack margin | 84.6 / 87.9 mV | 63.9 / 63.4 mV |
-| wake | at most 100 us | 91.80 (ff) to 93.03 us (ss) | wake | schematic, drawn cells extracted |
+| wake | 93.07 / 93.03 us | 91.79 / 91.78 us |
 | logic_supply_ready | 1.53 / 1.50 us | 0.73 / 0.72 us |
 | Latch changes in the wake runs | 0 | 0 |
 
@@ -353,10 +353,10 @@ at 35 C. The worst figures over the four crossings:
 
 | Row | Worst at a crossing |
 |---|---|
-| powerdown_current | at most 100 nA | 5.10 nA at ff | pd | schematic, drawn cells extracted |
+| powerdown_current | 5.08 nA (ff, high resistors and capacitors) |
 | ota1_phase_margin, ota1_cm_phase_margin | 75.2 deg, 81.8 deg (ss, low resistors and capacitors) |
 | ota2_phase_margin, ota2_cm_phase_margin | 79.7 deg (ff, 0 C, 1.62 V), 71.6 deg (ss, 70 C) |
-| startup | at least 125 nA | 210.0 (ss) to 358.2 nA (ff), at trim code 8 | startup | extracted bias_core, bias_dist and pnp_pair |
+| startup | 237.6 nA (ss, 70 C) |
 | control_order | 65.5 ns (ff, 0 C, 1.62 V) |
 | bus_decode | 10.6 mV (ff, high resistors and capacitors) |
 | trim_step, trim_monotonic | 5.21%, monotonic |

@@ -58,7 +58,7 @@ last code before you raise pd, because pd clears it at once.
 
 | Quantity | Value |
 |---|---|
-| Resolution | 11 bits, about 0.29 C per LSB at 0 C and 0.34 C at 70 C |
+| Resolution | 11 bits, 0.325 C per LSB at 0 C and 0.333 C at 70 C (slope C1 + 2·C2·code of the fixed transfer in 'Trim and calibration' at its codes of 0 and 70 C; model) |
 | Code range over 0 to 70 C | about 921 to 1134 at tt, 1.8 V (model bench, signoff sim on commit 10c05d1, the fixed transfer's points) |
 | First code after a pd release | 133 rising edges of clk |
 | Conversion time | 131 cycles, 4.00 ms |
@@ -100,16 +100,16 @@ offset trim:
 
 1. Hold the part at a known temperature near 35 C and the supply at 1.8 V,
    convert, and take code c35.
-2. Store the offset k = c35 − 1014.49, where 1014.49 is the transfer's code
+2. Store the offset k = c35 − 1028.47, where 1028.47 is the transfer's code
    at 35 C.
 3. Read every later code as T = C0 + C1·(code − k) + C2·(code − k)², with
-   C0 = −282.0778 C, C1 = 0.287715 C and C2 = 2.44782e−5 C.
+   C0 = −282.5674579 C, C1 = 0.2886639655 C and C2 = 1.9555451e−5 C.
 
 The transfer is fitted to the model's ideal code at the typical corner and
 1.8 V over 0 to 70 C, with the bias resistor's temperature coefficient as the
 kit states it (`scripts/fit_temperature.py`, which writes
-`measure/temperature_fit.py`; the fit's residual is 0.001 C). A trim at
-another temperature T0 uses the transfer's code at T0 in place of 1014.49.
+`measure/temperature_fit.py`; the fit's residual is 0.002 C). A trim at
+another temperature T0 uses the transfer's code at T0 in place of 1028.47.
 
 ![Code against temperature](plots/model_code.png)
 
