@@ -58,7 +58,7 @@ last code before you raise pd, because pd clears it at once.
 
 | Quantity | Value |
 |---|---|
-| Resolution | 11 bits, 0.325 C per LSB at 0 C and 0.333 C at 70 C (slope C1 + 2·C2·code of the fixed transfer in 'Trim and calibration' at its codes of 0 and 70 C; model) |
+| Resolution | 11 bits, 0.325 C per LSB at 0 C and 0.333 C at 70 C (slope C1 + 2·C2·code of the fixed transfer in 'Trim and calibration' at its codes of 0 and 70 C; model bench, signoff sim on commit 10c05d1) |
 | Code range over 0 to 70 C | about 921 to 1134 at tt, 1.8 V (model bench, signoff sim on commit 10c05d1, the fixed transfer's points) |
 | First code after a pd release | 133 rising edges of clk |
 | Conversion time | 131 cycles, 4.00 ms |
